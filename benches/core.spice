@@ -73,15 +73,21 @@ echo "servo_error_uv = $&servo_error_uv"
 let q1_ic = @q.xdut.xq1a.qnpn13g2[ic] + @q.xdut.xq1b.qnpn13g2[ic] + @q.xdut.xq1c.qnpn13g2[ic] + @q.xdut.xq1d.qnpn13g2[ic] + @q.xdut.xq1e.qnpn13g2[ic] + @q.xdut.xq1f.qnpn13g2[ic] + @q.xdut.xq1g.qnpn13g2[ic] + @q.xdut.xq1h.qnpn13g2[ic]
 let q1_ib = @q.xdut.xq1a.qnpn13g2[ib] + @q.xdut.xq1b.qnpn13g2[ib] + @q.xdut.xq1c.qnpn13g2[ib] + @q.xdut.xq1d.qnpn13g2[ib] + @q.xdut.xq1e.qnpn13g2[ib] + @q.xdut.xq1f.qnpn13g2[ib] + @q.xdut.xq1g.qnpn13g2[ib] + @q.xdut.xq1h.qnpn13g2[ib]
 let q2_ic = @q.xdut.xq2a.qnpn13g2[ic] + @q.xdut.xq2b.qnpn13g2[ic]
-let q3_ic = @q.xdut.xq3a.qnpn13g2[ic] + @q.xdut.xq3b.qnpn13g2[ic] + @q.xdut.xq3c.qnpn13g2[ic] + @q.xdut.xq3d.qnpn13g2[ic]
-let qrep_ic = @q.xdut.xqrep1.qnpn13g2[ic] + @q.xdut.xqrep2.qnpn13g2[ic]
+let q3_ic = 0
+foreach unit a b c d e f g h
+  let q3_ic = q3_ic + @q.xdut.xq3{$unit}.qnpn13g2[ic]
+end
+let qrep_ic = 0
+foreach unit 1 2 3 4 5 6 7 8
+  let qrep_ic = qrep_ic + @q.xdut.xqrep{$unit}.qnpn13g2[ic]
+end
 let sink_ic = @q.xdut.xqsink.qnpn13g2[ic]
 let sink_ib_ua = 1e6 * @q.xdut.xqsink.qnpn13g2[ib]
 let tail_ic = 8 * @q.xdut.xqt1.qnpn13g2[ic]
 let help_ic = @q.xdut.xqhelp.qnpn13g2[ic]
 let i_rf = sink_ic + q1_ib - ipd_bench
 let j_q1 = q1_ic / 8 / 0.063e-12 * 1e-9
-let j_rep = qrep_ic / 2 / 0.063e-12 * 1e-9
+let j_rep = qrep_ic / 8 / 0.063e-12 * 1e-9
 
 let q1_ic_ma = 1e3 * q1_ic
 let q1_vce_v = v(xdut.e2)

@@ -18,15 +18,19 @@ xq1h e2 in gnd gnd npn13G2 Nx=1
 xq2a c2 cas e2 gnd npn13G2 Nx=1
 xq2b c2 cas e2 gnd npn13G2 Nx=1
 
-* load, 110 ohm: I_RL*R_L = 0.31 V, set by the headroom at slow_cold
+* load, 110 ohm: I_RL*R_L = 0.31 V, 1.7 times the c2 peak at the HD3 tone
 xrl vcc c2 gnd rppd w=6u l=2.28u
 
-* follower, 4 units at 1.4 mA
-* A fourth unit lowers Vbe3, which buys sink current at slow_cold, and adds bandwidth.
+* follower, 8 units at 0.7 mA
+* Low density lowers Vbe3, which buys sink current at slow_cold.
 xq3a vcc c2 follower gnd npn13G2 Nx=1
 xq3b vcc c2 follower gnd npn13G2 Nx=1
 xq3c vcc c2 follower gnd npn13G2 Nx=1
 xq3d vcc c2 follower gnd npn13G2 Nx=1
+xq3e vcc c2 follower gnd npn13G2 Nx=1
+xq3f vcc c2 follower gnd npn13G2 Nx=1
+xq3g vcc c2 follower gnd npn13G2 Nx=1
+xq3h vcc c2 follower gnd npn13G2 Nx=1
 
 * follower tail, 8 units of npn13G2 Nx=1 over rppd w=1u l=1.6u (480 ohm), 0.6 mA each
 * The rppd drops 0.3 V, so no tail Vce reaches 1.6 V when the follower output
@@ -59,15 +63,23 @@ xrbt fb out gnd rppd w=6u l=0.89u
 xmdiode pref pref vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4
 * bleed into e2, 0.5 mA, so Q2 and R_L carry 2.7 mA
 xmbleed e2 pref vcc vcc sg13_hv_pmos w=25u l=0.5u ng=4
-* Qrep feed, 0.8 mA: four times the feed is Q1's current
-xmfeed crep pref vcc vcc sg13_hv_pmos w=80u l=0.5u ng=16
+* Qrep feed, 3.2 mA, equal to Q1's current
+xmfeed crep pref vcc vcc sg13_hv_pmos w=320u l=0.5u ng=64
 
-* bias device, 2 units at Q1's density, Vce and power density
+* bias device, 8 units like Q1, at Q1's density, Vce and power density
+* Eight units keep Q1's current within 5 % (1 sigma) of its target.
 xqrep1 erep rep gnd gnd npn13G2 Nx=1
 xqrep2 erep rep gnd gnd npn13G2 Nx=1
-* one cascode unit at 0.8 mA brings its Vbe near Q2's, so Qrep's Vce is
-* within 30 mV of Q1's
-xqrep_cas crep cas erep gnd npn13G2 Nx=1
+xqrep3 erep rep gnd gnd npn13G2 Nx=1
+xqrep4 erep rep gnd gnd npn13G2 Nx=1
+xqrep5 erep rep gnd gnd npn13G2 Nx=1
+xqrep6 erep rep gnd gnd npn13G2 Nx=1
+xqrep7 erep rep gnd gnd npn13G2 Nx=1
+xqrep8 erep rep gnd gnd npn13G2 Nx=1
+* two cascode units at 1.6 mA bring their Vbe near Q2's, so Qrep's Vce
+* is close to Q1's
+xqrep_cas1 crep cas erep gnd npn13G2 Nx=1
+xqrep_cas2 crep cas erep gnd npn13G2 Nx=1
 
 * helper follower drives the bias device's bases, 95 uA from a 9 kohm pull-down
 * Its 5 kohm collector rppd drops about 0.5 V to keep its Vce under 1.6 V at fast_hot.

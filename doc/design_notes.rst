@@ -43,6 +43,28 @@ the follower's emitters (follower) and the R_F and R_BT junction (fb) out as
 two ports, and onepeak_open leaves them and the op-amp output apart, so the
 loop testbenches put their probe between them. onepeak joins them.
 
+**The sink ran out of current under mismatch at slow_cold.** With a 2-unit
+Qrep and a 4-unit follower the standing sink current at slow_cold was
+0.25 mA without mismatch and 0.113 mA at least over 16 samples (4 under
+0.2 mA, `signoff run`). Q1's current error against Qrep lands whole in I_RL,
+because the bleed into e2 is fixed, and so moves V(fb) - V(in). Qrep now has
+8 units like Q1 (about 5 % sigma for the pair instead of 7.9 %) and the
+follower 8 units at half the density, which lowers Vbe3. A first try that
+also cut R_L to 100 ohm gave 0.302 mA at least, but HD3 over mismatch at
+fast_hot fell to -40.8 dBc and the upper -3 dB frequency to 6.9 GHz, so R_L
+is back at 110 ohm: 0.253 mA at least, HD3 -42.6 dBc at worst over the
+fast_hot samples.
+
+**Operating points that failed to converge.** After the Qrep change two of
+the 16 fast_cold mismatch samples of the ac testbench failed their operating
+point (gmin and source stepping, then the transient fallback), and the
+start-up transient at slow_hot stopped with a timestep too small. A 1e12 ohm
+rshunt on every node (signoff/onepeak.toml, [spice] options) cleared both,
+and left the tt figures of the ac, noise and hd3 testbenches unchanged to the
+printed digit (`signoff sim` at tt with and without it); .nodeset on in, ctl, rep, e2 and Qrep's cascode
+collector cleared the ac case too. The start-up testbench also takes steps of
+5 ns at most, without which slow_hot at 2 mA stalled in Q1's self-heating.
+
 Bias cell and op-amp
 --------------------
 

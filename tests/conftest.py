@@ -11,6 +11,16 @@ CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT))
 
 
+def printed_figures(text):
+    """The `name = value` lines that a post script printed"""
+    figures = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures[name] = float(value)
+    return figures
+
+
 def write_raw(path, plots, binary=True):
     """Write plots, each (name, {vector: array}) with the scale first, as ngspice does"""
     with open(path, "wb") as file:

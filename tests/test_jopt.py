@@ -1,6 +1,6 @@
 import numpy as np
 import pytest
-from conftest import write_raw
+from conftest import printed_figures, write_raw
 
 from onepeak import jopt
 
@@ -36,12 +36,7 @@ def run(monkeypatch, capsys, folder):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     status = jopt.main()
     output = capsys.readouterr()
-    figures = {}
-    for line in output.out.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name] = float(value)
-    return status, figures, output.err
+    return status, printed_figures(output.out), output.err
 
 
 GRID = 1.6 * 30 ** (np.arange(15) / 14)

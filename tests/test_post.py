@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 import skrf
-from conftest import write_raw
+from conftest import printed_figures, write_raw
 
 from onepeak import measure, post
 
@@ -10,12 +10,7 @@ def run_post(monkeypatch, capsys, folder, bench):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     status = post.main([bench])
     output = capsys.readouterr()
-    figures = {}
-    for line in output.out.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name] = float(value)
-    return status, figures, output.err
+    return status, printed_figures(output.out), output.err
 
 
 def transient(stop, seed=3):

@@ -1,19 +1,19 @@
 # onepeak
 
-onepeak is the receive front end of an analog RF-over-fiber remote radio chip on IHP SG13G2. It takes the current of a photodiode (150 fF, 20 ohm, 0 to 2 mA DC) and drives a back-terminated, AC-coupled 50 ohm load with about 49 dBohm of transimpedance, flat from below 1 MHz to beyond 6 GHz, from 2.5 V +-5 % over -40 to 85 C.
+onepeak is the receive front end of an analog RF-over-fiber remote radio chip on IHP SG13G2. It takes the current of a photodiode (150 fF, 20 ohm, 0 to 2 mA DC) and drives a back-terminated, AC-coupled 50 ohm load with 49 dBohm of transimpedance, flat from below 1 MHz to beyond 6 GHz, from 2.5 V +-5 % over -40 to 85 C.
 
-It is a single-ended, inductor-less shunt-feedback TIA. Q1 (8 unit npn13G2) with a common-base cascode and an rppd load drives an emitter follower, and R_F and the 50 ohm back termination both hang from the follower's output. Q1 is biased at its minimum-noise collector current density j_opt, which the jopt testbench finds by a swept .noise of Q1 in its real input network: a small copy of Q1 (Qrep, the bias device) is fed at j_opt from the bias cell, and a slow cancellation loop (a two-stage Miller op-amp and two RC low-passes) moves a degenerated npn sink at the input until Q1's base voltage equals Qrep's. The sink also takes the DC photocurrent, so Q1 stays at j_opt whatever the supply, temperature and photocurrent.
+It is a single-ended, inductor-less shunt-feedback TIA. Q1 (8 unit npn13G2) with a common-base cascode and an rppd load drives an emitter follower, and R_F and the 50 ohm back termination both hang from the follower's output. Q1 is biased at its minimum-noise collector current density j_opt, which the jopt testbench finds by a swept .noise of Q1 in its real input network: a copy of Q1 (Qrep, the bias device, 8 units like Q1 and cascoded to Q1's Vce) is fed at j_opt from the bias cell, and a slow cancellation loop (a two-stage Miller op-amp and two RC low-passes) moves a degenerated npn sink at the input until Q1's base voltage equals Qrep's. The sink also takes the DC photocurrent, so Q1 stays at j_opt whatever the supply, temperature and photocurrent.
 
 ```
  vcc ────┬────────────────────────┬────────────────────┐
          R_L (rppd)               │                    │
-         ├─ c2 ─────────────── Q3 (follower, 4 units)  onepeak_bias ◄── iref (100 uA)
+         ├─ c2 ─────────────── Q3 (follower, 8 units)  onepeak_bias ◄── iref (100 uA)
  cas ─── Q2 (cascode)             ├─ follower ═ fb ─ R_BT ─ out ─┤├─ 50 ohm
          │ e2 ◄── bleed (PMOS)    │            │
   in ─── Q1 (8 units) ◄── R_F ────┼────────────┘      pref, cas, bias_ef, iop
   │                          tail (8 npn units, 0.3 V degeneration)
   ├── sink (npn, 110 ohm) ◄─ ctl ◄─ op-amp ◄─ low-pass(in), low-pass(rep)
-  photodiode                                    Qrep (2 units, cascoded) ─ rep
+  photodiode                                    Qrep (8 units, cascoded) ─ rep
 ```
 
 ## Blocks
@@ -34,27 +34,27 @@ Schematic at the typical corner (tt, 2.5 V, 27 C) and the worst of the five corn
 
 | figure | limit | tt | worst (where) |
 |---|---|---|---|
-| transimpedance at 1 GHz into 50 ohm, .ac | >= 46 dBohm | 48.98 | 48.41 (fast_hot, 2 mA) |
-| transimpedance in a transient, 1 GHz, 100 uA | >= 46 dBohm | 48.97 | 48.41 (fast_hot) |
-| upper -3 dB frequency | >= 6 GHz | 8.61 | 7.00 (slow_hot, 2 mA) |
-| peaking | <= 1.5 dB | 0.74 | 1.07 (fast_hot, 2 mA) |
-| lower -3 dB frequency | <= 20 MHz | 0.62 | 0.86 (fast_cold, 2 mA) |
-| average input noise, 20 MHz to 6 GHz | <= 25 pA/rtHz (18 stretch) | 13.8 | 16.3 (fast_hot) |
-| HD3, 300 uA at 1 GHz over 1 mA | <= -40 dBc | -44.8 | -42.9 (slow_hot) |
+| transimpedance at 1 GHz into 50 ohm, .ac | >= 46 dBohm | 49.04 | 48.46 (fast_hot, 2 mA) |
+| transimpedance in a transient, 1 GHz, 100 uA | >= 46 dBohm | 49.04 | 48.47 (fast_hot) |
+| upper -3 dB frequency | >= 6 GHz | 9.45 | 7.71 (slow_hot, 2 mA) |
+| peaking | <= 1.5 dB | 0.72 | 1.04 (fast_hot, 2 mA) |
+| lower -3 dB frequency | <= 20 MHz | 0.60 | 0.83 (fast_cold, 2 mA) |
+| average input noise, 20 MHz to 6 GHz | <= 25 pA/rtHz (18 stretch) | 13.9 | 16.4 (fast_hot) |
+| HD3, 300 uA at 1 GHz over 1 mA | <= -40 dBc | -45.8 | -44.0 (slow_hot) |
 | transimpedance change, 0 to 2 mA | <= 1 dB | 0.003 | 0.008 (fast_hot) |
-| supply power, no photocurrent | <= 60 mW | 26.0 | tt only |
-| largest HBT Vce at 2.625 V, 85 C | <= 1.6 V | 1.40 | 1.42 (fast_cold process) |
-| .ac against S-parameters converted to the photodiode | <= 0.3 dB | 0.009 | 0.012 (slow_hot) |
-| shunt loop phase margin | >= 45 deg | 90.5 | 87.9 (slow_cold) |
-| cancellation loop phase margin | >= 60 deg | 85.5 | 82.7 (fast_hot, 2 mA) |
-| start-up settling after a 1 us supply ramp | <= 20 us | 1.37 | 2.09 (slow_cold) |
-| transimpedance at 1 GHz, 16 mismatch samples | >= 46 dBohm | 48.79 (least) | tt only |
+| supply power, no photocurrent | <= 60 mW | 32.1 | tt only |
+| largest HBT Vce at 2.625 V, 85 C | <= 1.6 V | 1.37 | 1.40 (fast_cold process) |
+| .ac against S-parameters converted to the photodiode | <= 0.3 dB | 0.008 | 0.011 (slow_hot) |
+| shunt loop phase margin | >= 45 deg | 88.3 | 85.4 (slow_cold) |
+| cancellation loop phase margin | >= 60 deg | 85.2 | 82.8 (fast_hot, 2 mA) |
+| start-up settling after a 1 us supply ramp | <= 20 us | 1.23 | 1.57 (slow_cold) |
+| transimpedance at 1 GHz, 16 mismatch samples | >= 46 dBohm | 48.87 (least) | tt only |
 | model against transistors at 1 GHz | <= 0.5 dB | not built | |
 | IM3, 150 uA tones at 2.40 and 2.41 GHz (model) | <= -45 dBc (stretch) | not built | |
 
-The jopt testbench (same run, tt) gives j_opt = 6.42 mA/um2 (0.40 mA per Nx unit of 0.07 x 0.90 um) and j_design = 6.33 mA/um2, 1.4 % below j_opt, with 13.19 pA/rtHz at the minimum. The S-parameter testbench also prints the 50 ohm-source figure Z0*S21/(1-S11), which assumes a source that the photodiode is not.
+The jopt testbench (same run, tt) gives j_opt = 6.42 mA/um2 (0.40 mA per Nx unit of 0.07 x 0.90 um) and j_design = 6.36 mA/um2, 0.9 % below j_opt, with 13.19 pA/rtHz at the minimum. The S-parameter testbench also prints the 50 ohm-source figure Z0*S21/(1-S11), which assumes a source that the photodiode is not.
 
-The project's own rows in the same run: HD3 over 16 mismatch samples at fast_hot is -42.5 dBc at worst (met), peaking over 16 samples at fast_cold 0.84 dB (met), and the standing sink current over 16 samples at slow_cold is 0.113 mA at worst against 0.2 mA (missed, listed in signoff/pending).
+The project's own rows in the same run, each over 16 fixed-seed mismatch samples, are all met: HD3 at fast_hot is -42.6 dBc at worst, peaking at fast_cold 0.84 dB at worst, and the standing sink current at slow_cold 0.253 mA at least, against 0.2 mA.
 
 ## Use
 
