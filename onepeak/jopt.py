@@ -1,9 +1,4 @@
-"""Minimum-noise collector current density of the input device: python3 -m onepeak.jopt
-
-Reads the raw files that benches/jopt.spice writes in $SIGNOFF_DIR. Every sweep point holds
-Q1's collector current and its input-referred noise spectrum; the design file holds the
-collector current that the whole circuit sets.
-"""
+"""Minimum-noise collector current density of the input device: python3 -m onepeak.jopt"""
 
 import os
 import sys
