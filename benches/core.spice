@@ -70,8 +70,12 @@ let servo_error_uv = error * 1e6
 echo "servo_error_uv = $&servo_error_uv"
 
 * operating point
-let q1_ic = @q.xdut.xq1a.qnpn13g2[ic] + @q.xdut.xq1b.qnpn13g2[ic] + @q.xdut.xq1c.qnpn13g2[ic] + @q.xdut.xq1d.qnpn13g2[ic] + @q.xdut.xq1e.qnpn13g2[ic] + @q.xdut.xq1f.qnpn13g2[ic] + @q.xdut.xq1g.qnpn13g2[ic] + @q.xdut.xq1h.qnpn13g2[ic]
-let q1_ib = @q.xdut.xq1a.qnpn13g2[ib] + @q.xdut.xq1b.qnpn13g2[ib] + @q.xdut.xq1c.qnpn13g2[ib] + @q.xdut.xq1d.qnpn13g2[ib] + @q.xdut.xq1e.qnpn13g2[ib] + @q.xdut.xq1f.qnpn13g2[ib] + @q.xdut.xq1g.qnpn13g2[ib] + @q.xdut.xq1h.qnpn13g2[ib]
+let q1_ic = 0
+let q1_ib = 0
+foreach unit a b c d e f g h
+  let q1_ic = q1_ic + @q.xdut.xq1{$unit}.qnpn13g2[ic]
+  let q1_ib = q1_ib + @q.xdut.xq1{$unit}.qnpn13g2[ib]
+end
 let q2_ic = @q.xdut.xq2a.qnpn13g2[ic] + @q.xdut.xq2b.qnpn13g2[ic]
 let q3_ic = 0
 foreach unit a b c d e f g h
