@@ -5,12 +5,14 @@ VENV := build/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 CONFIG := signoff/onepeak.toml
+CORE_CONFIG := signoff/onepeak_core.toml
+PYTHON_EXE ?= /opt/eda/bin/python3
 WHOLE_BENCHES := function ac noise hd3 ipd power op sparam tia_loop dc_loop startup jopt
 
-.PHONY: all setup test pytest signoff pending clean
+.PHONY: all setup test pytest signoff pending clean start
 
-# main job: the whole circuit at tt
-all: setup
+# main job: the whole circuit at tt, with the drawn core extracted
+all: setup layout
 	@for bench in $(WHOLE_BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
@@ -27,7 +29,8 @@ test: pytest signoff pending
 pytest: setup
 	python3 -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
 pending:
@@ -36,3 +39,44 @@ pending:
 
 clean:
 	rm -rf build
+
+START_RAWS = build/start/*/start.raw
+
+# solver start from operating points over supply, temperature, photocurrent and corner,
+# after a change to the circuit or the layout
+start: setup
+	rm -rf build/start && mkdir -p build/start
+	signoff sim $(CONFIG) start --corner tt --samples 0 --at temp=-40,27,85 --at vdd=2.375,2.5,2.625 --at ipd=0,2e-3
+	cp -r build/signoff/onepeak.sim.start/spec/start/* build/start/
+	for corner in slow_cold slow_hot fast_cold fast_hot; do \
+	  signoff sim $(CONFIG) start --corner $$corner --samples 0 --at ipd=0,2e-3; \
+	  cp -r build/signoff/onepeak.sim.start/spec/start/* build/start/; \
+	done
+	python3 -m onepeak.start $(START_RAWS) > build/onepeak_start.spice
+	python3 -m onepeak.start --core $(START_RAWS) > build/onepeak_core_start.spice
+	mv build/onepeak_start.spice build/onepeak_core_start.spice circuits/
+
+# upper -3 dB frequency at slow_hot against capacitance added at in, extracted and schematic core
+.PHONY: cin_sweep
+cin_sweep: setup layout
+	signoff sim $(CONFIG) ac --corner slow_hot --samples 0 --at cin_extra=0,25e-15,50e-15 | tee build/cin_sweep.log
+	signoff sim $(CONFIG) ac --corner slow_hot --samples 0 --at cin_extra=0,25e-15,50e-15 --schematic | tee -a build/cin_sweep.log
+
+# drawn core cell
+.PHONY: layout
+layout:
+	$(PYTHON_EXE) layout/onepeak_core.py
+
+# crossed corners, outside CI: block testbenches and the whole circuit's op and ac at each
+CROSSED_CORNERS := slow_cold_high fast_hot_low slow_fast_passives_cold slow_fast_passives_hot \
+  fast_slow_passives_cold fast_slow_passives_hot slow_mos_fast_hbt fast_mos_slow_hbt skew_sf_cold skew_fs_hot
+.PHONY: crossed
+crossed: setup layout
+	@rm -f build/crossed.log; failed=0; \
+	for corner in $(CROSSED_CORNERS); do \
+	  for bench in core bias opamp op ac; do \
+	    signoff sim benches/crossed.toml $$bench --corner $$corner --samples 0 >> build/crossed.log 2>&1 \
+	      || { echo "failed: $$bench at $$corner" | tee -a build/crossed.log; failed=1; }; \
+	  done; \
+	done; \
+	grep -E '^(core|bias|opamp|op|ac) |^row |^failed' build/crossed.log; exit $$failed

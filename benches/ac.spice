@@ -11,8 +11,16 @@ xpd in vcc photodiode dc={ipd} ac=1 amp=0 freq=1e9
 ccouple out load 10n
 rload load 0 50
 
+* extra capacitance at in for the f_high sweep (make cin_sweep), none in the rows
+.param cin_extra=0
+cextra in 0 {cin_extra}
+
 .control
 set num_threads=1
+
+* solver start at this corner's temperature
+alterparam start_temp = $temp
+reset
 save v(load)
 ac dec 50 1e3 50e9
 

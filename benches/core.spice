@@ -31,15 +31,59 @@ vctl_trim ctl ctl_guess dc 0
 
 * device under test
 xpd in vcc photodiode dc={ipd} ac=1
-xdut vcc 0 in out cas bias_ef pref rep ctl fb fb onepeak_core
+xdut vcc 0 in out cas bias_ef pref rep ctl fb core_started
+
+* the core with its solver start
+.subckt core_started vcc gnd in out cas bias_ef pref rep ctl fb
+xcore vcc gnd in out cas bias_ef pref rep ctl fb fb onepeak_core
+.include ../circuits/onepeak_core_start.spice
+.ends core_started
+.param start_temp=27 start_on=1
 ccouple out load 10n
 rload load 0 50
+
+* replicas for currents that extraction hides
+* Parallel units lose their instance names in the extracted netlist, so bench
+* copies of Q1, Q2 and Qrep are held at the cell's node voltages and carry the
+* same currents, self-heating included.
+* Q1's and Qrep's copies are driven through clamps well above the operating
+* point: plain copies heated to a NaN temperature in the Newton steps, and the
+* operating point was lost. A run where a clamp is reached fails.
+bq1_base q1_base 0 v = min(v(in), 1.05)
+bq1_collector q1_collector 0 v = max(min(v(xdut.xcore.e2), 2.0), 0)
+xreplica_q1a q1_collector q1_base 0 0 npn13G2 Nx=1
+xreplica_q1b q1_collector q1_base 0 0 npn13G2 Nx=1
+xreplica_q1c q1_collector q1_base 0 0 npn13G2 Nx=1
+xreplica_q1d q1_collector q1_base 0 0 npn13G2 Nx=1
+xreplica_q1e q1_collector q1_base 0 0 npn13G2 Nx=1
+xreplica_q1f q1_collector q1_base 0 0 npn13G2 Nx=1
+xreplica_q1g q1_collector q1_base 0 0 npn13G2 Nx=1
+xreplica_q1h q1_collector q1_base 0 0 npn13G2 Nx=1
+eq2_collector q2_collector 0 xdut.xcore.c2 0 1
+eq2_base q2_base 0 cas 0 1
+eq2_emitter q2_emitter 0 xdut.xcore.e2 0 1
+xreplica_q2a q2_collector q2_base q2_emitter 0 npn13G2 Nx=1
+xreplica_q2b q2_collector q2_base q2_emitter 0 npn13G2 Nx=1
+bqrep_base qrep_base 0 v = min(v(rep), 1.05)
+bqrep_collector qrep_collector 0 v = max(min(v(xdut.xcore.erep), 2.0), 0)
+xreplica_qrep1 qrep_collector qrep_base 0 0 npn13G2 Nx=1
+xreplica_qrep2 qrep_collector qrep_base 0 0 npn13G2 Nx=1
+xreplica_qrep3 qrep_collector qrep_base 0 0 npn13G2 Nx=1
+xreplica_qrep4 qrep_collector qrep_base 0 0 npn13G2 Nx=1
+xreplica_qrep5 qrep_collector qrep_base 0 0 npn13G2 Nx=1
+xreplica_qrep6 qrep_collector qrep_base 0 0 npn13G2 Nx=1
+xreplica_qrep7 qrep_collector qrep_base 0 0 npn13G2 Nx=1
+xreplica_qrep8 qrep_collector qrep_base 0 0 npn13G2 Nx=1
 
 .include photodiode.spice
 .csparam ipd_bench = {ipd}
 
 .control
 set num_threads=1
+
+* solver start at this corner's temperature
+alterparam start_temp = $temp
+reset
 
 * servo: secant steps on the ctl trim until V(in) = V(rep), bounded
 set trim_a = 0
@@ -68,46 +112,49 @@ repeat 20
 end
 let servo_error_uv = error * 1e6
 echo "servo_error_uv = $&servo_error_uv"
+if v(in) > 1.0 or v(rep) > 1.0 or v(xdut.xcore.e2) > 1.9 or v(xdut.xcore.erep) > 1.9
+  echo "error: a replica clamped"
+  quit 1
+end
 
 * operating point
-let q1_ic = 0
-let q1_ib = 0
-foreach unit a b c d e f g h
-  let q1_ic = q1_ic + @q.xdut.xq1{$unit}.qnpn13g2[ic]
-  let q1_ib = q1_ib + @q.xdut.xq1{$unit}.qnpn13g2[ib]
-end
-let q2_ic = @q.xdut.xq2a.qnpn13g2[ic] + @q.xdut.xq2b.qnpn13g2[ic]
-let q3_ic = 0
-foreach unit a b c d e f g h
-  let q3_ic = q3_ic + @q.xdut.xq3{$unit}.qnpn13g2[ic]
-end
-let qrep_ic = 0
+let q1_ic = -i(bq1_collector)
+let q1_ib = -i(bq1_base)
+let q2_ic = -i(eq2_collector)
+let qrep_ic = -i(bqrep_collector)
+let sink_ic = 0
+let sink_ib = 0
 foreach unit 1 2 3 4 5 6 7 8
-  let qrep_ic = qrep_ic + @q.xdut.xqrep{$unit}.qnpn13g2[ic]
+  let sink_ic = sink_ic + @q.xdut.xcore.xqsink{$unit}.qnpn13g2[ic]
+  let sink_ib = sink_ib + @q.xdut.xcore.xqsink{$unit}.qnpn13g2[ib]
 end
-let sink_ic = @q.xdut.xqsink.qnpn13g2[ic]
-let sink_ib_ua = 1e6 * @q.xdut.xqsink.qnpn13g2[ib]
-let tail_ic = 8 * @q.xdut.xqt1.qnpn13g2[ic]
-let help_ic = @q.xdut.xqhelp.qnpn13g2[ic]
+let sink_ib_ua = 1e6 * sink_ib
+let tail_ic = 0
+foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  let tail_ic = tail_ic + @q.xdut.xcore.xqt{$unit}.qnpn13g2[ic]
+end
+let help_ic = @q.xdut.xcore.xqhelp.qnpn13g2[ic]
 let i_rf = sink_ic + q1_ib - ipd_bench
+* follower current by KCL at fb, the load being AC-coupled
+let q3_ic = tail_ic + i_rf
 let j_q1 = q1_ic / 8 / 0.063e-12 * 1e-9
 let j_rep = qrep_ic / 8 / 0.063e-12 * 1e-9
 
 let q1_ic_ma = 1e3 * q1_ic
-let q1_vce_v = v(xdut.e2)
+let q1_vce_v = v(xdut.xcore.e2)
 let q2_ic_ma = 1e3 * q2_ic
-let q2_vce_v = v(xdut.c2) - v(xdut.e2)
+let q2_vce_v = v(xdut.xcore.c2) - v(xdut.xcore.e2)
 let q3_ic_ma = 1e3 * q3_ic
 let q3_vce_v = v(vcc) - v(fb)
 let tail_ic_ma = 1e3 * tail_ic
-let tail_vce_v = v(fb) - v(xdut.t1)
+let tail_vce_v = v(fb) - v(xdut.xcore.t1)
 let qrep_ic_ma = 1e3 * qrep_ic
-let qrep_vce_v = v(xdut.erep)
-let qrep_cas_vce_v = v(xdut.crep) - v(xdut.erep)
+let qrep_vce_v = v(xdut.xcore.erep)
+let qrep_cas_vce_v = v(xdut.xcore.crep) - v(xdut.xcore.erep)
 let help_ic_ma = 1e3 * help_ic
-let help_vce_v = v(xdut.chelp) - v(rep)
+let help_vce_v = v(xdut.xcore.chelp) - v(rep)
 let sink_ic_ma = 1e3 * sink_ic
-let sink_vce_v = v(in) - v(xdut.sink_emitter)
+let sink_vce_v = v(in) - v(xdut.xcore.sink_emitter1)
 let i_rf_ma = 1e3 * i_rf
 let j_q1_ma_um2 = j_q1
 let j_rep_ma_um2 = j_rep

@@ -16,6 +16,10 @@ iinject 0 opamp_out dc 0 ac 0
 
 .control
 set num_threads=1
+
+* solver start at this corner's temperature
+alterparam start_temp = $temp
+reset
 save opamp_out ctl vprobe#branch
 alter vprobe acmag=1
 ac dec 50 1 10e9

@@ -13,6 +13,10 @@ rload load 0 50
 
 .control
 set num_threads=1
+
+* solver start at this corner's temperature
+alterparam start_temp = $temp
+reset
 option gear
 save v(load) @i.xpd.iphoto[current]
 * 10 periods to settle from the operating point, 10 periods analysed

@@ -13,6 +13,10 @@ rload load 0 50
 
 .control
 set num_threads=1
+
+* solver start at this corner's temperature
+alterparam start_temp = $temp
+reset
 save v(load)
 set zt_max = -1000
 set zt_min = 1000

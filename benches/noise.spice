@@ -13,6 +13,10 @@ rload load 0 50
 
 .control
 set num_threads=1
+
+* solver start at this corner's temperature
+alterparam start_temp = $temp
+reset
 noise v(load) i.xpd.iphoto lin 300 20e6 6e9
 setplot noise1
 write noise.raw inoise_spectrum

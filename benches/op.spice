@@ -11,8 +11,22 @@ xpd in vcc photodiode dc={ipd} ac=0 amp=0 freq=1e9
 ccouple out load 10n
 rload load 0 50
 
+* replica of one Qrep cascode unit, held at the cell's node voltages
+* Parallel units lose their names in the extracted netlist. A copy of Q1 for its
+* base current was tried here too, and its self-heating lost the operating point
+* at some corners and samples even behind clamps, so V(fb) - V(in) stands in
+* for R_F's current.
+ecascode_collector cascode_collector 0 xdut.xopen.xcore.crep 0 1
+ecascode_base cascode_base 0 xdut.xopen.cas 0 1
+ecascode_emitter cascode_emitter 0 xdut.xopen.xcore.erep 0 1
+xreplica_cascode cascode_collector cascode_base cascode_emitter 0 npn13G2 Nx=1
+
 .control
 set num_threads=1
+
+* solver start at this corner's temperature
+alterparam start_temp = $temp
+reset
 op
 if v(in) < 0.3
   echo "error: no operating point"
@@ -22,16 +36,22 @@ end
 * every HBT's Vce comes from the post script, which reads the cells
 write op.raw all
 
-let sink_ma = 1e3 * @q.xdut.xopen.xcore.xqsink.qnpn13g2[ic]
-let sink_vce_v = @q.xdut.xopen.xcore.xqsink.qnpn13g2[vbe] - @q.xdut.xopen.xcore.xqsink.qnpn13g2[vbc]
-let q1_base = 0
-foreach unit a b c d e f g h
-  let q1_base = q1_base + @q.xdut.xopen.xcore.xq1{$unit}.qnpn13g2[ib]
+* sink: current of its 8 units, and the least internal Vce among them
+let sink_a = 0
+let sink_vce_v = 10
+foreach unit 1 2 3 4 5 6 7 8
+  let sink_a = sink_a + @q.xdut.xopen.xcore.xqsink{$unit}.qnpn13g2[ic]
+  let vce_unit = @q.xdut.xopen.xcore.xqsink{$unit}.qnpn13g2[vbe] - @q.xdut.xopen.xcore.xqsink{$unit}.qnpn13g2[vbc]
+  if vce_unit < sink_vce_v
+    let sink_vce_v = vce_unit
+  end
 end
-* R_F's current by KCL at in, so it does not depend on R_F's value
-let irf_ma = 1e3 * (@q.xdut.xopen.xcore.xqsink.qnpn13g2[ic] + q1_base - @i.xpd.iphoto[dc])
+let sink_ma = 1e3 * sink_a
+let qrep_cascode_base_pct = 100 * i(ecascode_base) / i(ecascode_collector)
+let clamp_ua = 1e6 * @q.xdut.xopen.xcore.xqclamp_top.qnpn13g2[ic]
+let rf_mv = 1e3 * (v(xdut.fb) - v(in))
 let in_v = v(in)
 let out_dc_mv = 1e3 * v(out)
-print sink_ma sink_vce_v irf_ma in_v out_dc_mv
+print sink_ma sink_vce_v rf_mv in_v out_dc_mv qrep_cascode_base_pct clamp_ua
 .endc
 .end

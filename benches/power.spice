@@ -13,6 +13,10 @@ rload load 0 50
 
 .control
 set num_threads=1
+
+* solver start at this corner's temperature
+alterparam start_temp = $temp
+reset
 option gear
 op
 if v(in) < 0.3

@@ -25,6 +25,10 @@ vport2 port2 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
 set num_threads=1
+
+* solver start at this corner's temperature
+alterparam start_temp = $temp
+reset
 sp lin 300 20e6 6e9
 write sparam.raw s_1_1 s_1_2 s_2_1 s_2_2
 set appendwrite

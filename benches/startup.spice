@@ -13,8 +13,12 @@ rload load 0 50
 
 .control
 set num_threads=1
+
+* no solver start: the supply begins at 0.2 V
+alterparam start_on = 0
+reset
 option gear
-save in
+save in xdut.xopen.rep
 tran 2n 40u 0 5n
 let final = v(in)[length(v(in)) - 1]
 let outside = abs(v(in) - final) gt 2e-3
@@ -26,6 +30,10 @@ if last_outside > 30u
   quit 1
 end
 let settle_us = (last_outside - 1u) / 1u
-print final settle_us
+
+* where it settled: Q1 biased like Qrep, not the loop at a rail
+let last = length(v(in)) - 1
+let in_rep_mv = 1000 * (v(in)[last] - v(xdut.xopen.rep)[last])
+print final settle_us in_rep_mv
 .endc
 .end

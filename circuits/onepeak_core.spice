@@ -14,15 +14,18 @@ xq1f e2 in gnd gnd npn13G2 Nx=1
 xq1g e2 in gnd gnd npn13G2 Nx=1
 xq1h e2 in gnd gnd npn13G2 Nx=1
 
-* cascode, 2 units at 1.45 mA, near peak fT with room for the signal swing
+* cascode, 2 units at 0.9 mA, with room for the signal swing
 xq2a c2 cas e2 gnd npn13G2 Nx=1
 xq2b c2 cas e2 gnd npn13G2 Nx=1
 
-* load, 110 ohm: I_RL*R_L = 0.31 V, 1.7 times the c2 peak at the HD3 tone
-xrl vcc c2 gnd rppd w=6u l=2.28u
+* load, 170 ohm, with the bleed below
+* I_RL*R_L is 0.31 V. More costs the sink its standing current at slow_cold
+* under mismatch, less costs HD3 through the loop gain (160 ohm: 3 dB worse).
+xrl vcc c2 gnd rppd w=6u l=3.66u
 
-* follower, 8 units at 0.7 mA
-* Low density lowers Vbe3, which buys sink current at slow_cold.
+* follower, 16 units at 0.6 mA
+* Low density lowers Vbe3, which buys sink current at slow_cold. Sixteen units
+* rather than eight took about 3 dB off HD3 in the worst mismatch sample.
 xq3a vcc c2 follower gnd npn13G2 Nx=1
 xq3b vcc c2 follower gnd npn13G2 Nx=1
 xq3c vcc c2 follower gnd npn13G2 Nx=1
@@ -31,8 +34,16 @@ xq3e vcc c2 follower gnd npn13G2 Nx=1
 xq3f vcc c2 follower gnd npn13G2 Nx=1
 xq3g vcc c2 follower gnd npn13G2 Nx=1
 xq3h vcc c2 follower gnd npn13G2 Nx=1
+xq3i vcc c2 follower gnd npn13G2 Nx=1
+xq3j vcc c2 follower gnd npn13G2 Nx=1
+xq3k vcc c2 follower gnd npn13G2 Nx=1
+xq3l vcc c2 follower gnd npn13G2 Nx=1
+xq3m vcc c2 follower gnd npn13G2 Nx=1
+xq3n vcc c2 follower gnd npn13G2 Nx=1
+xq3o vcc c2 follower gnd npn13G2 Nx=1
+xq3p vcc c2 follower gnd npn13G2 Nx=1
 
-* follower tail, 8 units of npn13G2 Nx=1 over rppd w=1u l=1.6u (480 ohm), 0.6 mA each
+* follower tail, 16 units of npn13G2 Nx=1 over rppd w=1u l=1.6u (480 ohm), 0.6 mA each
 * The rppd drops 0.3 V, so no tail Vce reaches 1.6 V when the follower output
 * rises at fast_hot.
 xqt1 follower bias_ef t1 gnd npn13G2 Nx=1
@@ -51,20 +62,46 @@ xqt7 follower bias_ef t7 gnd npn13G2 Nx=1
 xrt7 t7 gnd gnd rppd w=1u l=1.6u
 xqt8 follower bias_ef t8 gnd npn13G2 Nx=1
 xrt8 t8 gnd gnd rppd w=1u l=1.6u
+xqt9 follower bias_ef t9 gnd npn13G2 Nx=1
+xrt9 t9 gnd gnd rppd w=1u l=1.6u
+xqt10 follower bias_ef t10 gnd npn13G2 Nx=1
+xrt10 t10 gnd gnd rppd w=1u l=1.6u
+xqt11 follower bias_ef t11 gnd npn13G2 Nx=1
+xrt11 t11 gnd gnd rppd w=1u l=1.6u
+xqt12 follower bias_ef t12 gnd npn13G2 Nx=1
+xrt12 t12 gnd gnd rppd w=1u l=1.6u
+xqt13 follower bias_ef t13 gnd npn13G2 Nx=1
+xrt13 t13 gnd gnd rppd w=1u l=1.6u
+xqt14 follower bias_ef t14 gnd npn13G2 Nx=1
+xrt14 t14 gnd gnd rppd w=1u l=1.6u
+xqt15 follower bias_ef t15 gnd npn13G2 Nx=1
+xrt15 t15 gnd gnd rppd w=1u l=1.6u
+xqt16 follower bias_ef t16 gnd npn13G2 Nx=1
+xrt16 t16 gnd gnd rppd w=1u l=1.6u
 
-* feedback, 660 ohm: 49 dBohm at tt with 9 GHz of bandwidth
+* feedback, 660 ohm: 49 dBohm at tt
 xrf fb in gnd rppd w=2u l=4.8u
+* feedback zero, about 10 fF: the extracted core peaked by 1.6 to 2.3 dB near
+* 9 GHz without it, since the load and bleed raised the loop gain
+xcf in fb cap_cmim w=2.5u l=2.5u
 * back termination, 50 ohm, 6 um wide for the follower's signal current
 xrbt fb out gnd rppd w=6u l=0.89u
 
-* PMOS mirror, unit 10 um / 0.5 um at 100 uA
+* PMOS mirror, 20 um / 0.5 um fingers at 200 uA
 * The Qrep feed has only 0.55 V of drain headroom at slow_cold, which sets the
-* unit's low density. Diode, bleed and feed are scaled copies of one unit.
-xmdiode pref pref vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4
-* bleed into e2, 0.5 mA, so Q2 and R_L carry 2.7 mA
-xmbleed e2 pref vcc vcc sg13_hv_pmos w=25u l=0.5u ng=4
+* fingers' low density. Diode, bleed and feed are copies of one finger. Wide
+* fingers keep the extracted mirror at 24 devices: as 96 fingers of 5 um its
+* operating point at fast_hot and 2 mA would not converge.
+xmdiode pref pref vcc vcc sg13_hv_pmos w=20u l=0.5u ng=1
+* bleed into e2, 1.4 mA, so Q2 and R_L carry 1.8 mA
+xmbleed e2 pref vcc vcc sg13_hv_pmos w=140u l=0.5u ng=7
+* e2 clamp, two diodes, about 1.55 V at 85 C
+* Without it the bleed lifts e2 towards vcc whenever Q1 carries less than the
+* bleed (start-up, and the first Newton steps), and Q1's self-heating runs away.
+xqclamp_top e2 e2 clamp_mid gnd npn13G2 Nx=1
+xqclamp_bottom clamp_mid clamp_mid gnd gnd npn13G2 Nx=1
 * Qrep feed, 3.2 mA, equal to Q1's current
-xmfeed crep pref vcc vcc sg13_hv_pmos w=320u l=0.5u ng=64
+xmfeed crep pref vcc vcc sg13_hv_pmos w=320u l=0.5u ng=16
 
 * bias device, 8 units like Q1, at Q1's density, Vce and power density
 * Eight units keep Q1's current within 5 % (1 sigma) of its target.
@@ -76,10 +113,12 @@ xqrep5 erep rep gnd gnd npn13G2 Nx=1
 xqrep6 erep rep gnd gnd npn13G2 Nx=1
 xqrep7 erep rep gnd gnd npn13G2 Nx=1
 xqrep8 erep rep gnd gnd npn13G2 Nx=1
-* two cascode units at 1.6 mA bring their Vbe near Q2's, so Qrep's Vce
-* is close to Q1's
+* cascode, 4 units at 0.8 mA, near Q2's density so that Qrep's Vce follows
+* Q1's. Two units saturated internally at ff, 2.625 V and 85 C.
 xqrep_cas1 crep cas erep gnd npn13G2 Nx=1
 xqrep_cas2 crep cas erep gnd npn13G2 Nx=1
+xqrep_cas3 crep cas erep gnd npn13G2 Nx=1
+xqrep_cas4 crep cas erep gnd npn13G2 Nx=1
 
 * helper follower drives the bias device's bases, 95 uA from a 9 kohm pull-down
 * Its 5 kohm collector rppd drops about 0.5 V to keep its Vce under 1.6 V at fast_hot.
@@ -87,10 +126,25 @@ xqhelp chelp crep rep gnd npn13G2 Nx=1
 xrhelp_c vcc chelp gnd rppd w=1u l=19u
 xrhelp_e rep gnd gnd rppd w=1u l=34.4u
 
-* cancellation sink, Nx=2 for 3.4 mA at 2 mA photocurrent
-* 110 ohm drops under V(in) - 0.4 V at the largest current.
-xqsink in sink_base sink_emitter gnd npn13G2 Nx=2
-xrsink sink_emitter gnd gnd rppd w=4u l=1.43u
+* cancellation sink, 8 units of npn13G2 Nx=1 over rppd w=1u l=2.8u (800 ohm)
+* 0.4 mA a unit at 2 mA photocurrent keeps the internal Vce above 0.4 V. One
+* Nx=2 device ran at 27 mA/um2 with 0.25 V inside at 2.625 V and 85 C.
+xqsink1 in sink_base sink_emitter1 gnd npn13G2 Nx=1
+xrsink1 sink_emitter1 gnd gnd rppd w=1u l=2.8u
+xqsink2 in sink_base sink_emitter2 gnd npn13G2 Nx=1
+xrsink2 sink_emitter2 gnd gnd rppd w=1u l=2.8u
+xqsink3 in sink_base sink_emitter3 gnd npn13G2 Nx=1
+xrsink3 sink_emitter3 gnd gnd rppd w=1u l=2.8u
+xqsink4 in sink_base sink_emitter4 gnd npn13G2 Nx=1
+xrsink4 sink_emitter4 gnd gnd rppd w=1u l=2.8u
+xqsink5 in sink_base sink_emitter5 gnd npn13G2 Nx=1
+xrsink5 sink_emitter5 gnd gnd rppd w=1u l=2.8u
+xqsink6 in sink_base sink_emitter6 gnd npn13G2 Nx=1
+xrsink6 sink_emitter6 gnd gnd rppd w=1u l=2.8u
+xqsink7 in sink_base sink_emitter7 gnd npn13G2 Nx=1
+xrsink7 sink_emitter7 gnd gnd rppd w=1u l=2.8u
+xqsink8 in sink_base sink_emitter8 gnd npn13G2 Nx=1
+xrsink8 sink_emitter8 gnd gnd rppd w=1u l=2.8u
 * ctl series rppd and base decoupling, 2 kohm and 2 pF, pole near 40 MHz
 * The pole sits far above the cancellation loop's crossover. A lower one filters
 * more of the op-amp's noise but raised the loop's peaking near 3 MHz (0.74 dB to 1.0 dB).

@@ -19,6 +19,11 @@ xrload_inp sload_inp gnd gnd rppd w=1u l=300u
 * output stage
 xmdrive out first gnd gnd sg13_hv_nmos w=20u l=1u ng=2
 xmsource out ibias vcc vcc sg13_hv_pmos w=100u l=2u ng=10
+* output load, 50 kohm, DC gain 97 to 81 dB
+* With the full gain the operating point of the whole circuit at some corners
+* and samples would not converge: Q1 and Qrep, self-heated, sit inside the
+* cancellation loop.
+xrload_out out gnd gnd rppd w=1u l=192u
 
 * Miller compensation, rppd in series nulls the right-half-plane zero
 xrzero first zero gnd rppd w=1u l=8u

@@ -269,3 +269,14 @@ def loop_margins(freq, loop_gain):
             if gain_margin is None or margin < gain_margin:
                 gain_margin, f_phase = float(margin), float(f_cross)
     return Margins(float(phase_margin), float(f_unity), unity, gain_margin, f_phase)
+
+
+def swing_ratio(values):
+    """Half the peak-to-peak swing over the mean, for a waveform of whole periods"""
+    values = np.real(np.asarray(values, dtype=complex))
+    if values.size < 2:
+        raise ValueError("swing_ratio needs at least two samples")
+    mean = float(np.mean(values))
+    if mean <= 0:
+        raise ValueError(f"swing_ratio needs a positive mean, got {mean:.3g}")
+    return float(np.max(values) - np.min(values)) / 2 / mean

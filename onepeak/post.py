@@ -56,9 +56,10 @@ def hd3(folder):
     time = measure.real_axis(_vector(plot, "time"))
     _figure("hd3_dbc", measure.hd3_dbc(time, _vector(plot, "v(load)"), TONE_HZ, SETTLED_PERIODS))
 
-    # Q2's least current over the periods that were analysed
+    # Q2's least current and Q1's swing over the periods that were analysed
     settled = time >= time[-1] - SETTLED_PERIODS / TONE_HZ
     _figure("q2_min_ma", 1e3 * float(np.min(_vector(plot, "q2_current")[settled])))
+    _figure("q1_swing_pct", 100 * measure.swing_ratio(_vector(plot, "q1_current")[settled]))
 
 
 def noise(folder):

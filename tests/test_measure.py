@@ -286,3 +286,16 @@ def test_bad_loops_fail():
         measure.loop_margins(freq, 0.5 * np.ones(freq.size))
     with pytest.raises(ValueError, match="still above unity"):
         measure.loop_margins(freq[:300], twice_crossing(freq[:300]))
+
+
+def test_swing_ratio():
+    phase = np.linspace(0, 4 * np.pi, 800, endpoint=False)
+    assert measure.swing_ratio(3e-3 + 1.2e-3 * np.sin(phase)) == pytest.approx(0.4, rel=1e-4)
+    assert measure.swing_ratio(3e-3 + 0.6e-3 * np.cos(phase)) == pytest.approx(0.2, rel=1e-4)
+
+
+def test_swing_ratio_refuses_bad_input():
+    with pytest.raises(ValueError):
+        measure.swing_ratio([-1e-3, -2e-3, -3e-3])
+    with pytest.raises(ValueError):
+        measure.swing_ratio([1e-3])

@@ -35,14 +35,17 @@ def test_hd3_and_q2_current(tmp_path, monkeypatch, capsys):
     time = transient(25e-9)
     w = 2 * np.pi * 1e9
     load = 0.084 * np.sin(w * time) - 0.084 * 10 ** (-46 / 20) * np.sin(3 * w * time + 0.4)
+    q1 = 5e-3 + 1.5e-3 * np.sin(w * time)
+    q1[time < 5e-9] += 2e-3
     q2 = 4e-3 + 2.5e-3 * np.sin(w * time)
     q2[time < 5e-9] -= 3e-3
-    write_raw(tmp_path / "hd3.raw",
-              [("Transient Analysis", {"time": time, "v(load)": load, "q2_current": q2})])
+    write_raw(tmp_path / "hd3.raw", [("Transient Analysis", {
+        "time": time, "v(load)": load, "q1_current": q1, "q2_current": q2})])
     status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "hd3")
     assert status == 0
     assert figures["hd3_dbc"] == pytest.approx(-46, abs=0.02)
     assert figures["q2_min_ma"] == pytest.approx(1.5, abs=0.01)
+    assert figures["q1_swing_pct"] == pytest.approx(30, abs=0.1)
 
 
 def test_noise(tmp_path, monkeypatch, capsys):
