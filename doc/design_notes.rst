@@ -111,7 +111,8 @@ the 16 samples at slow_hot:
      - -51.1
      - -45.4 to -46.4
      - the follower's share showed up
-   * - R_L 180 ohm, bleed 1.4 mA, follower and tail 16 units (kept)
+   * - R_L 180 ohm, bleed 1.4 mA, follower and tail 16 units (kept until
+       extraction)
      - -52.0
      - -48.1
      - 12 mW more than the first cut
@@ -291,7 +292,7 @@ Attempts, each with the extracted core (`signoff sim signoff/onepeak.toml op
      - 0.249 mA
      - -45.62 dBc
      - under 6 dB of HD3 margin
-   * - 12 kohm rppd from vcc to in, R_L 182 ohm
+   * - about 12 kohm of rppd from vcc to in, R_L 182 ohm
      - 0.297 mA
      - not run
      - top-level test only; the sink's internal Vce at 2 mA, 2.625 V and
@@ -300,7 +301,7 @@ Attempts, each with the extracted core (`signoff sim signoff/onepeak.toml op
    * - R_L 170 ohm (l = 3.66 um), kept
      - 0.221 mA
      - -46.94 dBc
-     - 
+     - the README's run
 
 The pull-up is the better cure, since it leaves the loop gain alone, but it
 needs a vcc route across the drawn core to the input and was not drawn. The
