@@ -122,11 +122,17 @@ let q1_ic = -i(bq1_collector)
 let q1_ib = -i(bq1_base)
 let q2_ic = -i(eq2_collector)
 let qrep_ic = -i(bqrep_collector)
+* sink: the least internal Vce among its units, as the op testbench reads it
 let sink_ic = 0
 let sink_ib = 0
+let sink_vce_v = 10
 foreach unit 1 2 3 4 5 6 7 8
   let sink_ic = sink_ic + @q.xdut.xcore.xqsink{$unit}.qnpn13g2[ic]
   let sink_ib = sink_ib + @q.xdut.xcore.xqsink{$unit}.qnpn13g2[ib]
+  let vce_unit = @q.xdut.xcore.xqsink{$unit}.qnpn13g2[vbe] - @q.xdut.xcore.xqsink{$unit}.qnpn13g2[vbc]
+  if vce_unit < sink_vce_v
+    let sink_vce_v = vce_unit
+  end
 end
 let sink_ib_ua = 1e6 * sink_ib
 let tail_ic = 0
@@ -154,7 +160,6 @@ let qrep_cas_vce_v = v(xdut.xcore.crep) - v(xdut.xcore.erep)
 let help_ic_ma = 1e3 * help_ic
 let help_vce_v = v(xdut.xcore.chelp) - v(rep)
 let sink_ic_ma = 1e3 * sink_ic
-let sink_vce_v = v(in) - v(xdut.xcore.sink_emitter1)
 let i_rf_ma = 1e3 * i_rf
 let j_q1_ma_um2 = j_q1
 let j_rep_ma_um2 = j_rep
