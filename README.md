@@ -62,6 +62,7 @@ The project's own rows, in the same run, over 16 fixed-seed mismatch samples at 
 
 | row | limit | worst (where) |
 |---|---|---|
+| transimpedance at 1 GHz over mismatch | >= 46 dBohm | 48.87 (fast_hot) |
 | HD3 over mismatch | <= -40 dBc | -46.94 (slow_hot) |
 | Q1's swing under the HD3 tone over its standing current | <= 50 % | 40.1 (slow_cold) |
 | standing sink current, no photocurrent | >= 0.2 mA | 0.221 (slow_cold) |
@@ -93,7 +94,7 @@ Two commands do everything, from a clone with IHP SG13G2 under $PDK_ROOT, ngspic
     make          # set-up, the core's layout, then the whole circuit at tt: every whole-circuit testbench and jopt
     make test     # set-up, pytest, the core's layout, signoff run on both configurations, then signoff/pending
 
-The set-up makes a Python virtual environment in build/venv from requirements.txt (numpy, scipy, scikit-rf, matplotlib, pytest). `make layout` draws build/gds/onepeak_core.gds, which is never committed. .ci/run calls `make test`; on a fresh clone with an empty HOME it took 18 minutes on this 8-core machine.
+The set-up makes a Python virtual environment in build/venv from requirements.txt (numpy, scipy, scikit-rf, matplotlib, pytest). `make layout` draws build/gds/onepeak_core.gds, which is never committed. .ci/run calls `make test`; on a fresh clone with an empty HOME it took 18 minutes 20 seconds on this 8-core machine.
 
 signoff is the project's sign-off tool and must be installed. `signoff run signoff/onepeak_core.toml` checks the drawn core (DRC, LVS, extraction) and runs the core testbench on its extracted netlist at every corner. `signoff run signoff/onepeak.toml` runs every testbench at the five corners of the specification with the extracted core, with fixed-seed mismatch where a row asks for it, holds each figure to its limit, and plants the faults of tests/faults in a copy to show that a row catches each. The last line of either is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is the project's one list of what is not met or not built yet; the model, its rows, its planted fault and the datasheet are there now.
 
