@@ -62,6 +62,11 @@ cin_sweep: setup layout
 	signoff sim $(CONFIG) ac --corner slow_hot --samples 0 --at cin_extra=0,25e-15,50e-15 | tee build/cin_sweep.log
 	signoff sim $(CONFIG) ac --corner slow_hot --samples 0 --at cin_extra=0,25e-15,50e-15 --schematic | tee -a build/cin_sweep.log
 
+# datasheet plots in doc/, from the extracted core at the corners that each shows
+.PHONY: plots
+plots: setup layout
+	python3 -m onepeak.plots
+
 # drawn core cell
 .PHONY: layout
 layout:
@@ -80,3 +85,16 @@ crossed: setup layout
 	  done; \
 	done; \
 	grep -E '^(core|bias|opamp|op|ac) |^row |^failed' build/crossed.log; exit $$failed
+
+# two-tone intermodulation, outside CI: tt, and slow_hot where HD3 is worst
+.PHONY: two_tone
+two_tone: setup layout
+	@rm -f build/two_tone.log; \
+	for corner in tt slow_hot; do \
+	  start=$$(date +%s); \
+	  { signoff sim benches/two_tone.toml two_tone --corner $$corner 2>&1 \
+	    || echo "failed: two_tone at $$corner"; } | tee -a build/two_tone.log; \
+	  echo "two_tone at $$corner took $$(($$(date +%s) - start)) s" | tee -a build/two_tone.log; \
+	  cat build/signoff/two_tone.sim.two_tone/spec/two_tone/$$corner/post.log >> build/two_tone.log; \
+	done; \
+	! grep -q '^failed' build/two_tone.log

@@ -23,6 +23,7 @@ alterparam start_temp = $temp
 reset
 save v(load)
 ac dec 50 1e3 50e9
+write ac.raw v(load)
 
 * the photodiode carries 1 A of signal, so V(load) reads in ohm
 let zt_db = db(v(load))

@@ -215,6 +215,25 @@ setplot previous
 let in_avg = sqrt(mean(inoise_spectrum^2))
 let in_avg_pa = in_avg * 1e12
 echo "in_avg_pa = $&in_avg_pa"
+write core_noise.raw inoise_spectrum
+
+* Model runs
+* The gain from in to fb, taken as the ratio of the two node voltages, is the
+* gain with in held by a voltage source, since the core sees only V(in).
+ac dec 20 1e6 50e9
+let gain = -v(fb) / v(in)
+* current into the core through the photodiode's 20 ohm series resistance
+let admittance = (v(xpd.junction) - v(in)) / (20 * v(in))
+let divider = v(load) / v(fb)
+write core_open.raw gain admittance divider
+
+* ctl to in, the cancellation loop's plant
+alter @i.xpd.iphoto[acmag] = 0
+alter vctl_trim ac = 1
+ac dec 20 1e3 1e9
+let plant = -v(in) / v(ctl)
+write core_plant.raw plant
+alter vctl_trim ac = 0
 .endc
 
 .end

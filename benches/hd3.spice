@@ -6,8 +6,8 @@ vsupply vcc 0 {vdd}
 iref_source vcc iref dc 100u
 rref_source vcc iref 200k
 xdut vcc 0 in out iref onepeak
-.param ipd=1m
-xpd in vcc photodiode dc={ipd} ac=0 amp=300u freq=1e9
+.param ipd=1m tone_amp=300u
+xpd in vcc photodiode dc={ipd} ac=0 amp={tone_amp} freq=1e9
 ccouple out load 10n
 rload load 0 50
 

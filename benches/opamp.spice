@@ -69,6 +69,8 @@ let unity_db = db(unity)
 let aop_deg = 180 / pi * cph(aop)
 let loop_deg = 180 / pi * cph(loop)
 let unity_deg = 180 / pi * cph(unity)
+let lowpass = v(lowpass_out)
+write opamp.raw aop lowpass
 meas ac gain_db find aop_db at=1
 meas ac lowpass_hz when vdb(lowpass_out)=-3.0103
 meas ac gbw_hz when aop_db=0 fall=1

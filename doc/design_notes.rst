@@ -335,3 +335,173 @@ converges in 4 s, with the sink's internal Vce at 0.449 V. The start is
 fitted over the locked corners, where the resistors follow the HBTs, and
 the crossing puts it off. It stays in signoff/pending (crossed_start).
 
+Model
+-----
+
+The behavioural model (onepeak/model.py) is fitted at each corner by the model
+bench (`python3 -m onepeak.fit`, a command bench of signoff/onepeak.toml) from
+the core testbench at 0 and 1 mA, Q1's units alone at the core's operating
+point, the op-amp testbench, and R_F, C_F, R_BT and the photodiode simulated
+alone. The same command runs the whole circuit's ac and hd3 testbenches at
+that corner for the comparison rows; all of it takes 1.5 to 4 minutes a
+corner on one thread. The amplifier from in to fb is the ratio
+V(fb)/V(in) of the core testbench's .ac, which equals the gain with in held
+by a voltage source because the core sees only V(in). Its one-pole fit
+covers 0.1 to 3 GHz, the band of the tones and their products; over 0.1 to
+10 GHz the fit put A_0 3 % above the measured gain at 1 GHz, because the
+gain has more phase at 6 to 10 GHz than one pole gives. The model's upper
+-3 dB frequency is therefore about 1.3 GHz under the transistors', and its
+peaking near zero. Neither is a row.
+
+**Self-heating in Q1's cubic.** An npn13G2 unit's thermal time constant is
+about 5 ns (rth 11 K/mW, cth 0.43 pJ/K at Nx = 1), so a DC sweep of Q1's
+current carries the thermal feedback that a GHz tone never sees, and at Q1's
+4.8 K of self-heating we estimate a thermal loop gain near 0.24, which
+raises g1 by roughly a quarter. The cubic is
+taken from the harmonics of the current of Q1's eight units, simulated alone
+at the core testbench's V(in) and V(e2), under a 15 mV sine at 1 GHz on the
+base. The 15 mV is about the swing at in under the HD3 tone, so g1 to g3
+are the cubic that fits Q1 over that swing. A DC sweep of a copy with
+self-heating off (selft = 0) and its temperature raised by Q1's rise (dtemp)
+was tried first: at the same voltages and temperature the VBIC copy carried
+3.93 mA against Q1's 3.16 mA, so it was dropped.
+
+**Solver in the core testbench.** The sine first ran on the core
+testbench's own copy of Q1, as a transient of the whole testbench at
+reltol 1e-6, with a 0 V source between the photodiode and in to read the
+core's input current. The whole signoff run then lost the servo's operating
+point at slow_hot and 2 mA, and at slow_cold and 1 mA the transient ran for
+more than 18 minutes. The same deck cut short after the servo converged,
+so the added text, not the circuit, moved the solver's path. The input
+current is now read across the photodiode's series resistance, the sine
+runs on Q1's units alone, and the core testbench's circuit is as before.
+
+**Noise fit.** The first fit of a + b f^2 gave a = 0: the least-squares solve
+mixed 1 and f^2 (1e19) unscaled. It is now solved in GHz and in units of the
+band's mean power. The core's input noise also rises below about 200 MHz
+(the ctl filter's 2 kohm, through the sink), which a + b f^2 does not
+follow; the fit keeps the band's rms average.
+
+**HD3 against the transistors (model_hd3, out of reach).** The model's HD3 at
+1 GHz, 300 uA over 1 mA, must be within 1.5 dB of the hd3 testbench's at the
+same corner. Attempts, each at the five corners (`signoff sim
+signoff/onepeak.toml model`, extracted core):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Q1's cubic from
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - a 400 ps triangle sweep of the core testbench's copy of Q1, fifth-order fit over 18 mV
+     - +2.2 dB
+     - 0.0 dB
+     - +3.3 dB
+     - -0.9 dB
+     - +0.5 dB
+   * - the 1 GHz sine, A(s) fitted over 0.1 to 10 GHz
+     - -3.06 dB
+     - -4.16 dB
+     - -3.72 dB
+     - -2.66 dB
+     - -2.63 dB
+   * - the 1 GHz sine, A(s) fitted over 0.1 to 3 GHz (kept, `make signoff`)
+     - -2.41 dB
+     - -3.35 dB
+     - -2.74 dB
+     - -2.27 dB
+     - -2.12 dB
+
+The triangle sweep's current scattered by 4 uA rms about any polynomial
+(reltol 1e-4), and g3 moved from -1.8 to -16 A/V^3 with the order of the
+fit, so its three met corners were chance. With the sine the model reads
+2 to 4 dB better than the transistors at every corner, while its HD2 agrees
+within 0.8 dB (-38.65 against -38.06 dBc at tt). What was checked at tt:
+
+- The core testbench alone, with its bench bias, gives -51.97 dBc and HD2
+  -37.85 dBc under the same tone (a transient of the core testbench, not
+  kept), so the bias cell and op-amp are not the cause.
+- Q1's own third harmonic under the 15 mV sine is 0.06 uA beside 66.9 uA of
+  second: its emitter and base resistance nearly cancel the cubic, so HD3
+  comes almost wholly from the second-order product mixed again in the loop.
+  A 10 % error in that path is 1.6 dB of HD3.
+- With in held by a 1 GHz sine through 1 ohm (a diagnostic run of the core
+  testbench, not kept), the current into in holds 0.09 uA of nonlinear
+  residue at 2 and 3 GHz, so nothing at the input adds distortion. The
+  whole forward path's cubic, read from fb's harmonics, gives -55.0 dBc
+  against -55.3 dBc from Q1 alone.
+- Solving the behavioural loop by harmonic balance to the ninth harmonic
+  gives 0.8 dB more HD3 than the third-order kernels.
+
+So a memoryless cubic at Q1's collector misses the way the cascode mixes the
+fundamental with the second harmonic coming back around the loop, and the
+row is left unmet with its best figure. The IM3 and SFDR that the model
+prints are optimistic by about as much.
+
+**Planted fault.** tests/faults/bias_pref_resistor_from_reference.patch
+draws the pref sink's degeneration rppd at the reference mirror's size
+(l = 21 um for 11.15 um), which cuts pref and with it Q1's current. The row
+jopt_density catches it at tt (j_design error -48.6 % against -10.1 %,
+`signoff sim signoff/onepeak.toml jopt --corner tt` in a patched copy). The
+half-length resistor first tried raised Q1 to 5.75 mA and the solver lost the
+jopt and op testbenches' operating points, which is no catch. The model bench
+at tt in a patched and an unpatched copy:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - model bench figure at tt
+     - unpatched
+     - fault
+   * - zt_model_dbohm (model)
+     - 49.516
+     - 49.516
+   * - zt_transistors_dbohm (whole circuit)
+     - 49.494
+     - 49.147
+   * - zt_error_db
+     - 0.022
+     - 0.369
+   * - hd3_dbc (model)
+     - -54.67
+     - -54.67
+   * - hd3_transistors_dbc (whole circuit)
+     - -52.26
+     - -33.21
+   * - hd3_error_db
+     - -2.41
+     - -21.46
+   * - im3_dbc, g1_ma_v_ipd1m, noise_avg_pa (model)
+     - -58.69, 75.89, 13.69
+     - unchanged
+
+The unpatched column is the `make signoff` run; the fault column is
+`signoff sim signoff/onepeak.toml model --corner tt` in a copy with the patch
+applied. Under the fault the whole circuit's HD3 (-33.2 dBc) would also miss
+the hd3 row, and model_agreement stays met (0.37 dB).
+
+The model's own parameters do not move, because the core testbench feeds
+pref from a bench source and not from the bias cell; the fault reaches the
+model bench through the whole circuit's figures that the model is held to.
+The Miller-cap short (tests/faults/opamp_miller_cap_short.patch) moves the
+model's own low corner, from 0.470 to 4.15 MHz at tt (`signoff sim` of the
+model bench in a patched copy, made while A(s) was still fitted over 0.1 to
+10 GHz, which does not enter the low corner).
+
+**Two tones on the transistors.** `make two_tone` runs 150 uA tones at 2.40
+and 2.41 GHz over 1 mA on the whole circuit, extracted core, and takes the
+products over two 100 ns beats after 800 ns of settling: IM3 -52.86 dBc at
+tt and -51.11 dBc at slow_hot (1230 s and 1606 s). The model gives -58.69 and
+-56.82 dBc, about 5.8 dB optimistic, more than its HD3. With only 20 ns of
+settling the product at 10 MHz moved by 1.6 dB from one beat to the next:
+the tones shift the circuit's DC state for about a microsecond (the output
+mean drifted by 0.5 mV per 100 ns), and IM3 itself moved by 0.25 dB while it
+settled. A 4 ps step against 2 ps moved IM3 by 0.011 dB at tt, so the
+testbench steps at 4 ps. The sum product at 4.81 GHz is large, -30.2 dBc at
+tt and -28.3 dBc at slow_hot; the model's larger IM2 product is -31.2 and
+-29.3 dBc.

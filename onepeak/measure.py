@@ -124,6 +124,81 @@ def tone_transimpedance_dbohm(time, voltage, current, frequency, periods):
     return float(db(v1) - db(i1))
 
 
+def beat_hz(frequencies):
+    """Greatest common divisor of frequencies in whole hertz"""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.ndim != 1 or frequencies.size == 0 or not np.all(np.isfinite(frequencies)):
+        raise ValueError("need a list of finite frequencies")
+    if np.any(frequencies < 0) or np.any(np.abs(frequencies - np.round(frequencies)) > 1e-6):
+        raise ValueError(f"frequencies {frequencies} must be non-negative whole hertz")
+    beat = int(np.gcd.reduce([int(round(f)) for f in frequencies]))
+    if beat == 0:
+        raise ValueError("need at least one frequency above zero")
+    return beat
+
+
+def tone_amplitudes(time, signal, frequencies, periods=1):
+    """Complex peak amplitudes at arbitrary frequencies over the last whole periods of their beat.
+
+    The beat is the greatest common divisor of the frequencies, which must be whole hertz, so
+    every frequency falls on a transform bin of the window.
+    """
+    beat = beat_hz(frequencies)
+    frequencies = np.asarray(frequencies, dtype=float)
+    orders = [int(round(f)) // beat for f in frequencies]
+
+    # ngspice's steps are checked here, since harmonics only holds them to the beat
+    time = _finite(real_axis(time, "time"), "time")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time is not increasing")
+    start = time[-1] - periods / beat
+    window = time[time >= start]
+    if window.size > 1 and np.max(np.diff(window)) > 1 / (16 * max(frequencies)):
+        raise ValueError("time steps are too coarse for the frequencies asked")
+
+    samples = 1 << int(np.ceil(np.log2(16 * max(orders))))
+    return harmonics(time, signal, beat, periods, orders, samples_per_period=samples)
+
+
+@dataclass
+class TwoTone:
+    tone1: complex
+    tone2: complex
+    im3_low_dbc: float
+    im3_high_dbc: float
+    im2_difference_dbc: float
+    im2_sum_dbc: float
+
+    @property
+    def im3_dbc(self):
+        return max(self.im3_low_dbc, self.im3_high_dbc)
+
+    @property
+    def im2_dbc(self):
+        return max(self.im2_difference_dbc, self.im2_sum_dbc)
+
+
+def two_tone(time, signal, tone1, tone2, periods=1):
+    """Tones and their intermodulation over the last whole periods of the beat.
+
+    Each third-order product is taken against the tone next to it, and the second-order ones
+    against the mean level of the two tones in dB.
+    """
+    if tone1 == tone2:
+        raise ValueError(f"the two tones are both at {tone1:.6g} Hz")
+    low, high = sorted((tone1, tone2))
+    if 2 * low - high <= 0:
+        raise ValueError(
+            f"the lower third-order product of {low:.6g} and {high:.6g} Hz is not above 0 Hz")
+    amplitudes = tone_amplitudes(
+        time, signal, [low, high, 2 * low - high, 2 * high - low, high - low, low + high], periods)
+    low_tone, high_tone, im3_low, im3_high, difference, total = db(amplitudes)
+    tones = (low_tone + high_tone) / 2
+    first, second = amplitudes[:2] if tone1 < tone2 else amplitudes[1::-1]
+    return TwoTone(complex(first), complex(second), float(im3_low - low_tone),
+                   float(im3_high - high_tone), float(difference - tones), float(total - tones))
+
+
 # Frequency responses
 
 def value_at(freq, response, f):

@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from onepeak import measure, netlist
-from onepeak.rawfile import RawFileError, read
+from onepeak.rawfile import RawFileError, only_plot, read
+from onepeak.rawfile import vector as _vector
 
 TONE_HZ = 1e9
 SETTLED_PERIODS = 10
@@ -20,20 +21,7 @@ class BenchError(Exception):
 
 
 def _plot(folder, file, kind):
-    path = folder / file
-    plots = [plot for plot in read(path) if plot.name.lower().startswith(kind)]
-    if len(plots) != 1:
-        raise BenchError(f"{path} holds {len(plots)} plots of kind '{kind}', expected one")
-    return plots[0]
-
-
-def _vector(plot, name):
-    # ngspice writes a vector made by let as i(name) or v(name) when it knows its type
-    for candidate in (name, f"i({name})", f"v({name})"):
-        if candidate in plot.vectors:
-            return plot.vectors[candidate]
-    raise BenchError(
-        f"vector '{name}' missing from plot '{plot.name}' ({', '.join(plot.vectors)})")
+    return only_plot(folder / file, kind)
 
 
 def _figure(name, value):
@@ -55,6 +43,9 @@ def hd3(folder):
     plot = _plot(folder, "hd3.raw", "transient")
     time = measure.real_axis(_vector(plot, "time"))
     _figure("hd3_dbc", measure.hd3_dbc(time, _vector(plot, "v(load)"), TONE_HZ, SETTLED_PERIODS))
+    fundamental, second = measure.harmonics(time, _vector(plot, "v(load)"), TONE_HZ,
+                                            SETTLED_PERIODS, [1, 2])
+    _figure("hd2_dbc", float(measure.db(second) - measure.db(fundamental)))
 
     # Q2's least current and Q1's swing over the periods that were analysed
     settled = time >= time[-1] - SETTLED_PERIODS / TONE_HZ
@@ -67,6 +58,132 @@ def noise(folder):
     density = measure.rms_average(_vector(plot, "frequency"), _vector(plot, "inoise_spectrum"),
                                   *NOISE_BAND_HZ)
     _figure("in_avg_pa", 1e12 * density)
+
+
+CORE_PATH = "xdut.xopen.xcore"
+
+NOISE_GROUPS = {
+    "Q1": "q1",
+    "cascode Q2": "cascode",
+    "R_L": "rl",
+    "follower and tail": "follower",
+    "R_F and C_F": "rf",
+    "back termination": "rbt",
+    "load": "load",
+    "sink HBTs": "sink_hbt",
+    "sink emitter rppd": "sink_rppd",
+    "sink ctl filter": "sink_ctl",
+    "PMOS mirror": "mirror",
+    "Qrep, helper and e2 clamp": "qrep",
+    "op-amp": "opamp",
+    "bias cell": "bias",
+    "low-pass filters": "lowpass",
+    "photodiode series resistance": "photodiode_rs",
+    "others": "others",
+}
+
+
+def _core_noise_group(device):
+    # Group by model and nodes, since the extracted core renumbers most devices
+    nodes = [node.rsplit(".", 1)[-1] for node in device.nodes]
+    ends = set(nodes[:2])
+    if set(nodes) == {"gnd"}:
+        return "others"
+    if device.model == "npn13g2":
+        collector, base = nodes[0], nodes[1]
+        if base == "in":
+            return "Q1"
+        if collector == "in":
+            return "sink HBTs"
+        if base == "cas" and collector == "c2":
+            return "cascode Q2"
+        if base in ("c2", "bias_ef"):
+            return "follower and tail"
+        return "Qrep, helper and e2 clamp"
+    if device.model == "rppd":
+        if ends == {"vcc", "c2"}:
+            return "R_L"
+        if ends == {"fb", "in"}:
+            return "R_F and C_F"
+        if ends == {"fb", "out"}:
+            return "back termination"
+        if any(node[0] == "t" and node[1:].isdigit() for node in ends):
+            return "follower and tail"
+        if any(node.startswith("sink_emitter") for node in ends):
+            return "sink emitter rppd"
+        if ends == {"ctl", "sink_base"}:
+            return "sink ctl filter"
+        return "Qrep, helper and e2 clamp"
+    if device.model == "cap_cmim":
+        if ends == {"fb", "in"}:
+            return "R_F and C_F"
+        if "sink_base" in ends:
+            return "sink ctl filter"
+        return "others"
+    if device.model == "sg13_hv_pmos":
+        return "PMOS mirror"
+    return "others"
+
+
+def _noise_group(vector, core_devices):
+    # ngspice names a contribution onoise_<letter>.<instance path>.<device>, or
+    # onoise_<device> at the top level
+    parts = vector[len("onoise_"):].split(".")
+    if len(parts) == 1:
+        return "load" if parts[0] in ("rload", "ccouple") else "others"
+    owner = ".".join(parts[1:-1])
+    if owner == "xpd":
+        return "photodiode series resistance"
+    for prefix, group in (("xdut.xopen.xopamp.", "op-amp"), ("xdut.xopen.xbias.", "bias cell"),
+                          ("xdut.xopen.xlowpass_", "low-pass filters")):
+        if owner.startswith(prefix):
+            return group
+    if owner.startswith(CORE_PATH + "."):
+        if owner not in core_devices:
+            raise BenchError(f"noise of {owner} has no device in the core's netlist")
+        return _core_noise_group(core_devices[owner])
+    return "others"
+
+
+def noise_contributors(folder):
+    plot = _plot(folder, "noise_contributors.raw", "noise spectral density")
+    vectors = plot.vectors
+    freq = _vector(plot, "frequency")
+    total_input = _vector(plot, "inoise_spectrum")
+    gain = np.abs(_vector(plot, "onoise_spectrum")) / np.abs(total_input)
+
+    cells = netlist.read_cells([folder / "cells.spice"])
+    if "onepeak_core" not in cells:
+        raise BenchError("cells.spice holds no onepeak_core")
+    ports = cells["onepeak_core"][0]
+    core_devices = {device.path: device for device in
+                    netlist.flatten(cells, "onepeak_core", CORE_PATH, ports, netlist.KIT_CELLS)}
+
+    # a device's own vector is the sum of its generators, whose names extend it by _<source>
+    devices = [name for name in vectors if name.startswith("onoise_")
+               and name != "onoise_spectrum" and name.rsplit("_", 1)[0] not in vectors]
+    if not devices:
+        raise BenchError("no contributions in the raw file (the noise command lacks its "
+                         "points-per-summary argument)")
+    power = {group: np.zeros(freq.size) for group in NOISE_GROUPS}
+    for name in devices:
+        power[_noise_group(name, core_devices)] += np.abs(vectors[name]) ** 2 / gain**2
+    total_power = sum(power.values())
+    mismatch = np.max(np.abs(total_power / np.abs(total_input) ** 2 - 1))
+    if not mismatch < 1e-6:
+        raise BenchError(f"contributions miss the total by up to {100 * mismatch:.3g} % in power")
+
+    total = measure.rms_average(freq, np.abs(total_input), *NOISE_BAND_HZ)
+    average = {group: measure.rms_average(freq, np.sqrt(power[group]), *NOISE_BAND_HZ)
+               for group in NOISE_GROUPS}
+    print("input-referred noise by contributor, rms over 20 MHz to 6 GHz")
+    for group in sorted(average, key=average.get, reverse=True):
+        share = 100 * (average[group] / total) ** 2
+        print(f"  {group:<30} {1e12 * average[group]:6.2f} pA/rtHz {share:5.1f} % of the power")
+    print(f"  {'total':<30} {1e12 * total:6.2f} pA/rtHz")
+    _figure("in_avg_pa", 1e12 * total)
+    for group, key in NOISE_GROUPS.items():
+        _figure(f"in_{key}_pa", 1e12 * average[group])
 
 
 def sparam(folder):
@@ -92,6 +209,17 @@ def sparam(folder):
     _figure("zt_ac_1ghz_dbohm", float(measure.db(measure.value_at(freq, zt_ac, 1e9))))
     _figure("zt_50ohm_formula_1ghz_dbohm",
             float(measure.db(measure.value_at(freq, measure.formula_50ohm(network), 1e9))))
+    _figure("input_return_loss_db", _least_return_loss_db(freq, s[:, 0, 0]))
+    _figure("output_return_loss_db", _least_return_loss_db(freq, s[:, 1, 1]))
+
+
+def _least_return_loss_db(freq, reflection):
+    """Least -20 log10 |S| over the S-parameter band, which the grid must cover"""
+    f_low, f_high = SPARAM_BAND_HZ
+    band = (freq >= f_low * (1 - 1e-9)) & (freq <= f_high * (1 + 1e-9))
+    if np.count_nonzero(band) < 2 or freq.min() > f_low * (1 + 1e-6) or freq.max() < f_high * (1 - 1e-6):
+        raise BenchError(f"S-parameters do not cover {f_low:.4g} to {f_high:.4g} Hz")
+    return float(np.min(-measure.db(reflection[band])))
 
 
 def _loop(folder, name):
@@ -146,14 +274,56 @@ def op(folder):
     _figure("vce_max_v", vce[worst])
 
 
+def two_tone(folder):
+    settings = read(folder / "two_tone_tones.raw")
+    if len(settings) != 1:
+        raise BenchError(f"two_tone_tones.raw holds {len(settings)} plots, expected one")
+
+    def setting(name):
+        values = measure.real_axis(_vector(settings[0], name), name)
+        if values.size != 1 or not np.isfinite(values[0]):
+            raise BenchError(f"{name} in two_tone_tones.raw is not one number ({values})")
+        return float(values[0])
+
+    tone1, tone2 = setting("tone1_hz"), setting("tone2_hz")
+    amplitude = setting("tone_a")
+    periods = setting("beat_periods")
+    if amplitude <= 0:
+        raise BenchError(f"tone amplitude {amplitude:.3g} A is not positive")
+
+    plot = _plot(folder, "two_tone.raw", "transient")
+    time = measure.real_axis(_vector(plot, "time"))
+    load = _vector(plot, "v(load)")
+    products = measure.two_tone(time, load, tone1, tone2, periods)
+
+    # each beat on its own, to show that the run had settled
+    beat = measure.beat_hz([tone1, tone2])
+    for index in range(int(periods)):
+        end = time[-1] - (periods - 1 - index) / beat
+        kept = time <= end + 1e-6 / beat
+        single = measure.two_tone(time[kept], load[kept], tone1, tone2)
+        print(f"beat {index + 1} of {int(periods)}: IM3 {single.im3_dbc:.3f} dBc, "
+              f"IM2 at the beat {single.im2_difference_dbc:.3f} dBc")
+
+    _figure("im3_low_dbc", products.im3_low_dbc)
+    _figure("im3_high_dbc", products.im3_high_dbc)
+    _figure("im3_dbc", products.im3_dbc)
+    _figure("zt_tone_dbohm", float(measure.db(products.tone1) - measure.db(amplitude)))
+    _figure("im2_difference_dbc", products.im2_difference_dbc)
+    _figure("im2_sum_dbc", products.im2_sum_dbc)
+    _figure("im2_dbc", products.im2_dbc)
+
+
 BENCHES = {
     "op": op,
     "function": function,
     "hd3": hd3,
     "noise": noise,
+    "noise_contributors": noise_contributors,
     "sparam": sparam,
     "tia_loop": tia_loop,
     "dc_loop": dc_loop,
+    "two_tone": two_tone,
 }
 
 

@@ -141,3 +141,22 @@ def _number(text, complex_data, path):
         return float(text)
     except ValueError:
         raise RawFileError(f"{path}: bad number {text!r}") from None
+
+
+# Lookups
+
+def only_plot(path, kind):
+    """The one plot whose name starts with kind, in any case"""
+    plots = [plot for plot in read(path) if plot.name.lower().startswith(kind)]
+    if len(plots) != 1:
+        raise RawFileError(f"{path} holds {len(plots)} plots of kind '{kind}', expected one")
+    return plots[0]
+
+
+def vector(plot, name):
+    # ngspice writes a vector made by let as i(name) or v(name) when it knows its type
+    for candidate in (name, f"i({name})", f"v({name})"):
+        if candidate in plot.vectors:
+            return plot.vectors[candidate]
+    raise RawFileError(
+        f"vector '{name}' missing from plot '{plot.name}' ({', '.join(plot.vectors)})")

@@ -35,7 +35,7 @@ The photodiode testbench model is in benches/photodiode.spice (cathode at vcc, a
 
 ## Results
 
-Extracted core (capacitance only) in the whole circuit, from one `signoff run signoff/onepeak.toml`, the run that `make test` makes; the other three blocks are schematic. Typical is tt, 2.5 V, 27 C; worst is the worst of the five corners, at 0 and 2 mA where the row asks for both.
+The datasheet, doc/datasheet.rst, holds every row with its limit, typical and worst figure and the view and run that made it, with the pins, operating conditions, output offset, HD2, return loss, power at each corner, noise contributors, the behavioural model's figures and the plots. The summary below is from the same `make signoff` run: the extracted core (capacitance only) in the whole circuit, the other three blocks schematic. Typical is tt, 2.5 V, 27 C; worst is the worst of the five corners, at 0 and 2 mA where the row asks for both.
 
 | figure | limit | tt | worst (where) |
 |---|---|---|---|
@@ -54,9 +54,9 @@ Extracted core (capacitance only) in the whole circuit, from one `signoff run si
 | cancellation loop phase margin | >= 60 deg | 84.8 | 84.0 (fast_hot, 2 mA) |
 | start-up settling after a 1 us supply ramp | <= 20 us | 1.47 | 1.74 (slow_hot, 0 mA) |
 | transimpedance at 1 GHz, 16 mismatch samples | >= 46 dBohm | 49.40 (least) | tt only |
-| output DC level, 16 mismatch samples (reported) | no limit | 1243 mV mean, 1429 mV at +3 sigma | tt only |
-| model against transistors at 1 GHz | <= 0.5 dB | not built | |
-| IM3, 150 uA tones at 2.40 and 2.41 GHz (model) | <= -45 dBc (stretch) | not built | |
+| output DC level, 16 mismatch samples (reported) | no limit | 1336 mV mean, 93 mV at 3 sigma | tt only |
+| model against transistors, transimpedance at 1 GHz | <= 0.5 dB | 0.022 | 0.028 (slow_hot) |
+| IM3, 150 uA tones at 2.40 and 2.41 GHz (model) | <= -45 dBc (stretch) | -58.69 | -56.82 (slow_hot) |
 
 The project's own rows, in the same run, over 16 fixed-seed mismatch samples at each of the five corners where a row has samples:
 
@@ -71,6 +71,9 @@ The project's own rows, in the same run, over 16 fixed-seed mismatch samples at 
 | least internal Vce of a sink unit, 2 mA, 2.625 V, 85 C | >= 0.4 V | 0.428 (slow process) |
 | V(in) - V(rep) after start-up, 0 and 2 mA | within +-5 mV | 0.69 (slow_hot, 2 mA) |
 | bias density against j_opt (tt) | within +-15 % | -10.1 |
+| model's HD3 less the hd3 testbench's, 300 uA at 1 GHz | within +-1.5 dB | -3.35 (slow_cold), unmet |
+
+The behavioural model (onepeak/model.py, fitted at each corner by the model bench, onepeak/fit.py, from block testbenches on the extracted core) agrees with the transistors on transimpedance at 1 GHz within 0.03 dB, but its HD3 reads 2.1 to 3.4 dB under the hd3 testbench's at every corner and its IM3 about 6 dB under the transistor two-tone run (`make two_tone`: -52.86 dBc at tt, -51.11 dBc at slow_hot). The row model_hd3 stays unmet after three recorded attempts (doc/attempts, and doc/design_notes.rst, Model).
 
 signoff's own table of this run (build/signoff/onepeak/spec/table.md) marks every row "on the schematic"; each run's netlist holds onepeak_core as extracted by Magic, and signoff/pending keeps that as a tool item.
 
@@ -96,9 +99,9 @@ Two commands do everything, from a clone with IHP SG13G2 under $PDK_ROOT, ngspic
 
 The set-up makes a Python virtual environment in build/venv from requirements.txt (numpy, scipy, scikit-rf, matplotlib, pytest). `make layout` draws build/gds/onepeak_core.gds, which is never committed. .ci/run calls `make test`; on a fresh clone with an empty HOME it took 18 minutes 20 seconds on this 8-core machine.
 
-signoff is the project's sign-off tool and must be installed. `signoff run signoff/onepeak_core.toml` checks the drawn core (DRC, LVS, extraction) and runs the core testbench on its extracted netlist at every corner. `signoff run signoff/onepeak.toml` runs every testbench at the five corners of the specification with the extracted core, with fixed-seed mismatch where a row asks for it, holds each figure to its limit, and plants the faults of tests/faults in a copy to show that a row catches each. The last line of either is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is the project's one list of what is not met or not built yet; the model, its rows, its planted fault and the datasheet are there now.
+signoff is the project's sign-off tool and must be installed. `signoff run signoff/onepeak_core.toml` checks the drawn core (DRC, LVS, extraction) and runs the core testbench on its extracted netlist at every corner. `signoff run signoff/onepeak.toml` runs every testbench at the five corners of the specification with the extracted core, with fixed-seed mismatch where a row asks for it, holds each figure to its limit, and plants the faults of tests/faults in a copy to show that a row catches each. The last line of either is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is the project's one list of what is not met or not built yet; the model's HD3 agreement (out of reach, with its three attempts), the HD3 margin aim, a crossed-corner solver start and the tool's view label are there now.
 
-Other targets: `make start` regenerates the solver start (circuits/onepeak_start.spice and circuits/onepeak_core_start.spice) after any change to a circuit or the layout, `make cin_sweep` records the upper -3 dB frequency at slow_hot against capacitance added at in, and `make crossed` runs the block testbenches and the whole circuit's op and ac at ten corners that cross the locked ones (results in doc/design_notes.rst, Crossed corners).
+The model bench alone, at one corner, is `signoff sim signoff/onepeak.toml model --corner tt` (it exits 1 while model_hd3 is unmet). Other targets: `make start` regenerates the solver start (circuits/onepeak_start.spice and circuits/onepeak_core_start.spice) after any change to a circuit or the layout, `make cin_sweep` records the upper -3 dB frequency at slow_hot against capacitance added at in, `make crossed` runs the block testbenches and the whole circuit's op and ac at ten corners that cross the locked ones (results in doc/design_notes.rst, Crossed corners), `make two_tone` runs the two-tone transient (150 uA at 2.40 and 2.41 GHz over 1 mA) at tt and slow_hot, about 50 minutes, and `make plots` remakes the datasheet's PNGs in doc/ from their own runs.
 
 ## Files
 
@@ -106,8 +109,8 @@ Other targets: `make start` regenerates the solver start (circuits/onepeak_start
 |---|---|
 | circuits/ | one cell a file, the top level, and the generated solver start |
 | layout/ | the script that draws onepeak_core from the kit's cells |
-| benches/ | ngspice testbenches, one a figure group, plus the start testbench and the block testbenches core, bias and opamp |
-| onepeak/ | measurement code run after the testbenches: raw file reader, noise average, coherent harmonics, S-parameter conversion, loop margins, HBT Vce from the cells, j_opt, solver start fit |
+| benches/ | ngspice testbenches, one a figure group, plus the start testbench, the block testbenches core, bias and opamp (which the model bench also runs), noise contributors for the datasheet, and the two-tone testbench with its own configuration (two_tone.toml) |
+| onepeak/ | measurement code run after the testbenches (raw file reader, noise average, coherent harmonics and two-tone products, S-parameter conversion, loop margins, HBT Vce from the cells, noise contributors, j_opt, solver start fit), the behavioural model (model.py), the model bench that fits it (fit.py) and the plots (plots.py) |
 | signoff/ | the locked limits, the project's two configurations and the pending list |
-| doc/ | design review, design notes and the layout plot |
-| tests/ | pytest cases for the measurement code; tests/cases holds the small decks they run, tests/faults the planted faults |
+| doc/ | datasheet, design review, design notes, the model_hd3 attempts, and the plots (made by `make plots`, and the layout by layout/onepeak_core.py --png) |
+| tests/ | pytest cases for the measurement code, the model and its fit; tests/cases holds the small decks they run, tests/faults the planted faults |
