@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from onepeak import measure, model
+from onepeak.post import NOISE_BAND_HZ, SETTLED_PERIODS, TONE_HZ
 from onepeak.rawfile import RawFileError, only_plot, vector
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,14 +18,11 @@ BENCHES = ROOT / "benches"
 CORE = ROOT / "circuits" / "onepeak_core.spice"
 
 ZT_HZ = 1e9
-HD3_TONE_HZ = 1e9
 HD3_AMPLITUDE = 300e-6
-HD3_SETTLED_PERIODS = 10
 TWO_TONES_HZ = (2.40e9, 2.41e9)
 TWO_TONE_AMPLITUDE = 150e-6
 DISTORTION_IPD = 1e-3
 CHANNEL_HZ = 20e6
-NOISE_BAND_HZ = (20e6, 6e9)
 GAIN_BAND_HZ = (100e6, 3e9)
 SWEEP_V = 15e-3
 SWEEP_HZ = 1e9
@@ -292,6 +290,14 @@ def read_core(folder, q1_folder):
     }
 
 
+def parameters_from_runs(folder, label):
+    """Model parameters at one photocurrent from the block runs that the model bench left in folder"""
+    opamp = folder / "opamp" / "opamp.raw"
+    return parameters(read_core(folder / f"core_{label}", folder / f"q1_{label}"),
+                      read_devices(folder / "devices"), _response(opamp, "aop"),
+                      _response(opamp, "lowpass"))
+
+
 def read_devices(folder):
     plot = _plot(folder / "devices.raw", "ac analysis")
     values = {name: complex(_vector(plot, name)[0]) for name in ("y_rf", "y_cf", "y_rbt", "y_pd")}
@@ -318,8 +324,8 @@ def transimpedance_figures(p):
 def distortion_figures(p):
     f1, f2 = TWO_TONES_HZ
     return {
-        "hd2_dbc": model.hd2_dbc(p, HD3_TONE_HZ, HD3_AMPLITUDE),
-        "hd3_dbc": model.hd3_dbc(p, HD3_TONE_HZ, HD3_AMPLITUDE),
+        "hd2_dbc": model.hd2_dbc(p, TONE_HZ, HD3_AMPLITUDE),
+        "hd3_dbc": model.hd3_dbc(p, TONE_HZ, HD3_AMPLITUDE),
         "im3_dbc": model.im3_dbc(p, f1, f2, TWO_TONE_AMPLITUDE),
         "im2_dbc": model.im2_dbc(p, f1, f2, TWO_TONE_AMPLITUDE),
         "iip3_uapk": 1e6 * model.iip3_amplitude(p, f1, f2),
@@ -359,23 +365,18 @@ def main():
     folder = Path(environment["SIGNOFF_DIR"])
     try:
         # blocks: core at 0 and at the distortion photocurrent, devices, op-amp
-        cores, logs = {}, {}
+        logs = {}
         for label, ipd in (("ipd0", 0.0), ("ipd1m", DISTORTION_IPD)):
-            run, logs[label] = run_deck(folder, f"core_{label}", *bench_deck("core", {"ipd": ipd}),
-                                        environment)
-            q1_run, _ = run_deck(folder, f"q1_{label}",
-                                 *q1_deck(figure_from_log(logs[label], "v_in_v"),
-                                          figure_from_log(logs[label], "q1_vce_v")), environment)
-            cores[label] = read_core(run, q1_run)
-        run, _ = run_deck(folder, "devices", *devices_deck(), environment)
-        devices = read_devices(run)
+            _, logs[label] = run_deck(folder, f"core_{label}", *bench_deck("core", {"ipd": ipd}),
+                                      environment)
+            run_deck(folder, f"q1_{label}", *q1_deck(figure_from_log(logs[label], "v_in_v"),
+                                                     figure_from_log(logs[label], "q1_vce_v")),
+                     environment)
+        run_deck(folder, "devices", *devices_deck(), environment)
         vcm = figure_from_log(logs["ipd0"], "v_in_v")
-        run, _ = run_deck(folder, "opamp", *bench_deck("opamp", {"vcm": vcm}), environment)
-        opamp_gain = _response(run / "opamp.raw", "aop")
-        lowpass = _response(run / "opamp.raw", "lowpass")
-
-        quiet = parameters(cores["ipd0"], devices, opamp_gain, lowpass)
-        lit = parameters(cores["ipd1m"], devices, opamp_gain, lowpass)
+        run_deck(folder, "opamp", *bench_deck("opamp", {"vcm": vcm}), environment)
+        quiet = parameters_from_runs(folder, "ipd0")
+        lit = parameters_from_runs(folder, "ipd1m")
 
         # whole circuit, the transistors that the model is held to
         _, ac_log = run_deck(folder, "whole_ac", *bench_deck("ac", {"ipd": 0.0}), environment)
@@ -384,7 +385,7 @@ def main():
                           environment)
         hd3_plot = _plot(run / "hd3.raw", "transient")
         hd3_transistors = measure.hd3_dbc(_vector(hd3_plot, "time"), _vector(hd3_plot, "load"),
-                                          HD3_TONE_HZ, HD3_SETTLED_PERIODS)
+                                          TONE_HZ, SETTLED_PERIODS)
 
         figures = transimpedance_figures(quiet)
         figures["zt_transistors_dbohm"] = zt_transistors

@@ -197,9 +197,7 @@ def model_parameters(corner):
     shutil.copytree(SIM_OUT / "spec" / "model" / corner, target,
                     ignore=shutil.ignore_patterns("*.spice", "*.log"))
     try:
-        opamp = target / "opamp" / "opamp.raw"
-        return fit.parameters(fit.read_core(target / "core_ipd1m", target / "q1_ipd1m"), fit.read_devices(target / "devices"),
-                              fit._response(opamp, "aop"), fit._response(opamp, "lowpass"))
+        return fit.parameters_from_runs(target, "ipd1m")
     except fit.FitError as error:
         raise PlotError(f"model at {corner}: {error}") from error
 

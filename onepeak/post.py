@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from onepeak import measure, netlist
-from onepeak.rawfile import RawFileError, only_plot, read
+from onepeak.rawfile import RawFileError, only_plot
 from onepeak.rawfile import vector as _vector
 
 TONE_HZ = 1e9
@@ -42,10 +42,10 @@ def function(folder):
 def hd3(folder):
     plot = _plot(folder, "hd3.raw", "transient")
     time = measure.real_axis(_vector(plot, "time"))
-    _figure("hd3_dbc", measure.hd3_dbc(time, _vector(plot, "v(load)"), TONE_HZ, SETTLED_PERIODS))
-    fundamental, second = measure.harmonics(time, _vector(plot, "v(load)"), TONE_HZ,
-                                            SETTLED_PERIODS, [1, 2])
-    _figure("hd2_dbc", float(measure.db(second) - measure.db(fundamental)))
+    fundamental, second, third = measure.db(measure.harmonics(
+        time, _vector(plot, "v(load)"), TONE_HZ, SETTLED_PERIODS, [1, 2, 3]))
+    _figure("hd3_dbc", float(third - fundamental))
+    _figure("hd2_dbc", float(second - fundamental))
 
     # Q2's least current and Q1's swing over the periods that were analysed
     settled = time >= time[-1] - SETTLED_PERIODS / TONE_HZ
@@ -275,12 +275,10 @@ def op(folder):
 
 
 def two_tone(folder):
-    settings = read(folder / "two_tone_tones.raw")
-    if len(settings) != 1:
-        raise BenchError(f"two_tone_tones.raw holds {len(settings)} plots, expected one")
+    settings = only_plot(folder / "two_tone_tones.raw", "")
 
     def setting(name):
-        values = measure.real_axis(_vector(settings[0], name), name)
+        values = measure.real_axis(_vector(settings, name), name)
         if values.size != 1 or not np.isfinite(values[0]):
             raise BenchError(f"{name} in two_tone_tones.raw is not one number ({values})")
         return float(values[0])
