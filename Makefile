@@ -9,7 +9,7 @@ CORE_CONFIG := signoff/onepeak_core.toml
 PYTHON_EXE ?= /opt/eda/bin/python3
 WHOLE_BENCHES := function ac noise hd3 ipd power op sparam tia_loop dc_loop startup jopt
 
-.PHONY: all setup test pytest signoff pending clean start
+.PHONY: all setup test pytest signoff pending clean
 
 # main job: the whole circuit at tt, with the drawn core extracted
 all: setup layout
@@ -39,22 +39,6 @@ pending:
 
 clean:
 	rm -rf build
-
-START_RAWS = build/start/*/start.raw
-
-# solver start from operating points over supply, temperature, photocurrent and corner,
-# after a change to the circuit or the layout
-start: setup
-	rm -rf build/start && mkdir -p build/start
-	signoff sim $(CONFIG) start --corner tt --samples 0 --at temp=-40,27,85 --at vdd=2.375,2.5,2.625 --at ipd=0,2e-3
-	cp -r build/signoff/onepeak.sim.start/spec/start/* build/start/
-	for corner in slow_cold slow_hot fast_cold fast_hot; do \
-	  signoff sim $(CONFIG) start --corner $$corner --samples 0 --at ipd=0,2e-3; \
-	  cp -r build/signoff/onepeak.sim.start/spec/start/* build/start/; \
-	done
-	python3 -m onepeak.start $(START_RAWS) > build/onepeak_start.spice
-	python3 -m onepeak.start --core $(START_RAWS) > build/onepeak_core_start.spice
-	mv build/onepeak_start.spice build/onepeak_core_start.spice circuits/
 
 # upper -3 dB frequency at slow_hot against capacitance added at in, extracted and schematic core
 .PHONY: cin_sweep

@@ -6,8 +6,8 @@ onepeak transimpedance from the photodiode, .ac
 vsupply vcc 0 {vdd}
 iref_source vcc iref dc 100u
 rref_source vcc iref 200k
-xdut vcc 0 in out iref onepeak
-xpd in vcc photodiode dc={ipd} ac=1 amp=0 freq=1e9
+xdut vcc 0 in out iref vpd onepeak
+xpd in vpd photodiode dc={ipd} ac=1 amp=0 freq=1e9
 ccouple out load 10n
 rload load 0 50
 
@@ -18,9 +18,6 @@ cextra in 0 {cin_extra}
 .control
 set num_threads=1
 
-* solver start at this corner's temperature
-alterparam start_temp = $temp
-reset
 save v(load)
 ac dec 50 1e3 50e9
 write ac.raw v(load)

@@ -30,15 +30,10 @@ bctl_guess ctl_guess 0 v = 0.894 - 1.1m * (temper - 27)
 vctl_trim ctl ctl_guess dc 0
 
 * device under test
-xpd in vcc photodiode dc={ipd} ac=1
-xdut vcc 0 in out cas bias_ef pref rep ctl fb core_started
-
-* the core with its solver start
-.subckt core_started vcc gnd in out cas bias_ef pref rep ctl fb
-xcore vcc gnd in out cas bias_ef pref rep ctl fb fb onepeak_core
-.include ../circuits/onepeak_core_start.spice
-.ends core_started
-.param start_temp=27 start_on=1
+xfilter vcc 0 vpd onepeak_photodiode_filter
+.include ../circuits/onepeak_photodiode_filter.spice
+xpd in vpd photodiode dc={ipd} ac=1
+xcore vcc 0 in out cas bias_ef pref rep ctl fb fb onepeak_core
 ccouple out load 10n
 rload load 0 50
 
@@ -50,7 +45,7 @@ rload load 0 50
 * point: plain copies heated to a NaN temperature in the Newton steps, and the
 * operating point was lost. A run where a clamp is reached fails.
 bq1_base q1_base 0 v = min(v(in), 1.05)
-bq1_collector q1_collector 0 v = max(min(v(xdut.xcore.e2), 2.0), 0)
+bq1_collector q1_collector 0 v = max(min(v(xcore.e2), 2.0), 0)
 xreplica_q1a q1_collector q1_base 0 0 npn13G2 Nx=1
 xreplica_q1b q1_collector q1_base 0 0 npn13G2 Nx=1
 xreplica_q1c q1_collector q1_base 0 0 npn13G2 Nx=1
@@ -59,13 +54,13 @@ xreplica_q1e q1_collector q1_base 0 0 npn13G2 Nx=1
 xreplica_q1f q1_collector q1_base 0 0 npn13G2 Nx=1
 xreplica_q1g q1_collector q1_base 0 0 npn13G2 Nx=1
 xreplica_q1h q1_collector q1_base 0 0 npn13G2 Nx=1
-eq2_collector q2_collector 0 xdut.xcore.c2 0 1
+eq2_collector q2_collector 0 xcore.c2 0 1
 eq2_base q2_base 0 cas 0 1
-eq2_emitter q2_emitter 0 xdut.xcore.e2 0 1
+eq2_emitter q2_emitter 0 xcore.e2 0 1
 xreplica_q2a q2_collector q2_base q2_emitter 0 npn13G2 Nx=1
 xreplica_q2b q2_collector q2_base q2_emitter 0 npn13G2 Nx=1
 bqrep_base qrep_base 0 v = min(v(rep), 1.05)
-bqrep_collector qrep_collector 0 v = max(min(v(xdut.xcore.erep), 2.0), 0)
+bqrep_collector qrep_collector 0 v = max(min(v(xcore.erep), 2.0), 0)
 xreplica_qrep1 qrep_collector qrep_base 0 0 npn13G2 Nx=1
 xreplica_qrep2 qrep_collector qrep_base 0 0 npn13G2 Nx=1
 xreplica_qrep3 qrep_collector qrep_base 0 0 npn13G2 Nx=1
@@ -81,9 +76,6 @@ xreplica_qrep8 qrep_collector qrep_base 0 0 npn13G2 Nx=1
 .control
 set num_threads=1
 
-* solver start at this corner's temperature
-alterparam start_temp = $temp
-reset
 
 * servo: secant steps on the ctl trim until V(in) = V(rep), bounded
 set trim_a = 0
@@ -112,7 +104,7 @@ repeat 20
 end
 let servo_error_uv = error * 1e6
 echo "servo_error_uv = $&servo_error_uv"
-if v(in) > 1.0 or v(rep) > 1.0 or v(xdut.xcore.e2) > 1.9 or v(xdut.xcore.erep) > 1.9
+if v(in) > 1.0 or v(rep) > 1.0 or v(xcore.e2) > 1.9 or v(xcore.erep) > 1.9
   echo "error: a replica clamped"
   quit 1
 end
@@ -127,9 +119,9 @@ let sink_ic = 0
 let sink_ib = 0
 let sink_vce_v = 10
 foreach unit 1 2 3 4 5 6 7 8
-  let sink_ic = sink_ic + @q.xdut.xcore.xqsink{$unit}.qnpn13g2[ic]
-  let sink_ib = sink_ib + @q.xdut.xcore.xqsink{$unit}.qnpn13g2[ib]
-  let vce_unit = @q.xdut.xcore.xqsink{$unit}.qnpn13g2[vbe] - @q.xdut.xcore.xqsink{$unit}.qnpn13g2[vbc]
+  let sink_ic = sink_ic + @q.xcore.xqsink{$unit}.qnpn13g2[ic]
+  let sink_ib = sink_ib + @q.xcore.xqsink{$unit}.qnpn13g2[ib]
+  let vce_unit = @q.xcore.xqsink{$unit}.qnpn13g2[vbe] - @q.xcore.xqsink{$unit}.qnpn13g2[vbc]
   if vce_unit < sink_vce_v
     let sink_vce_v = vce_unit
   end
@@ -137,9 +129,9 @@ end
 let sink_ib_ua = 1e6 * sink_ib
 let tail_ic = 0
 foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  let tail_ic = tail_ic + @q.xdut.xcore.xqt{$unit}.qnpn13g2[ic]
+  let tail_ic = tail_ic + @q.xcore.xqt{$unit}.qnpn13g2[ic]
 end
-let help_ic = @q.xdut.xcore.xqhelp.qnpn13g2[ic]
+let help_ic = @q.xcore.xqhelp.qnpn13g2[ic]
 let i_rf = sink_ic + q1_ib - ipd_bench
 * follower current by KCL at fb, the load being AC-coupled
 let q3_ic = tail_ic + i_rf
@@ -147,18 +139,18 @@ let j_q1 = q1_ic / 8 / 0.063e-12 * 1e-9
 let j_rep = qrep_ic / 8 / 0.063e-12 * 1e-9
 
 let q1_ic_ma = 1e3 * q1_ic
-let q1_vce_v = v(xdut.xcore.e2)
+let q1_vce_v = v(xcore.e2)
 let q2_ic_ma = 1e3 * q2_ic
-let q2_vce_v = v(xdut.xcore.c2) - v(xdut.xcore.e2)
+let q2_vce_v = v(xcore.c2) - v(xcore.e2)
 let q3_ic_ma = 1e3 * q3_ic
 let q3_vce_v = v(vcc) - v(fb)
 let tail_ic_ma = 1e3 * tail_ic
-let tail_vce_v = v(fb) - v(xdut.xcore.t1)
+let tail_vce_v = v(fb) - v(xcore.t1)
 let qrep_ic_ma = 1e3 * qrep_ic
-let qrep_vce_v = v(xdut.xcore.erep)
-let qrep_cas_vce_v = v(xdut.xcore.crep) - v(xdut.xcore.erep)
+let qrep_vce_v = v(xcore.erep)
+let qrep_cas_vce_v = v(xcore.crep) - v(xcore.erep)
 let help_ic_ma = 1e3 * help_ic
-let help_vce_v = v(xdut.xcore.chelp) - v(rep)
+let help_vce_v = v(xcore.chelp) - v(rep)
 let sink_ic_ma = 1e3 * sink_ic
 let i_rf_ma = 1e3 * i_rf
 let j_q1_ma_um2 = j_q1

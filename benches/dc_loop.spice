@@ -5,8 +5,8 @@ onepeak cancellation loop gain, broken at ctl
 vsupply vcc 0 {vdd}
 iref_source vcc iref dc 100u
 rref_source vcc iref 200k
-xdut vcc 0 in out iref fb fb opamp_out ctl onepeak_open
-xpd in vcc photodiode dc={ipd} ac=0 amp=0 freq=1e9
+xdut vcc 0 in out iref vpd fb fb opamp_out ctl onepeak_open
+xpd in vpd photodiode dc={ipd} ac=0 amp=0 freq=1e9
 ccouple out load 10n
 rload load 0 50
 
@@ -17,9 +17,6 @@ iinject 0 opamp_out dc 0 ac 0
 .control
 set num_threads=1
 
-* solver start at this corner's temperature
-alterparam start_temp = $temp
-reset
 save opamp_out ctl vprobe#branch
 alter vprobe acmag=1
 ac dec 50 1 10e9

@@ -5,18 +5,15 @@ onepeak function, 1 GHz tone through the whole circuit
 vsupply vcc 0 {vdd}
 iref_source vcc iref dc 100u
 rref_source vcc iref 200k
-xdut vcc 0 in out iref onepeak
+xdut vcc 0 in out iref vpd onepeak
 .param ipd=1m
-xpd in vcc photodiode dc={ipd} ac=0 amp=100u freq=1e9
+xpd in vpd photodiode dc={ipd} ac=0 amp=100u freq=1e9
 ccouple out load 10n
 rload load 0 50
 
 .control
 set num_threads=1
 
-* solver start at this corner's temperature
-alterparam start_temp = $temp
-reset
 option gear
 save v(load) @i.xpd.iphoto[current]
 * 10 periods to settle from the operating point, 10 periods analysed

@@ -5,9 +5,9 @@ onepeak third harmonic, 300 uA tone at 1 GHz over 1 mA
 vsupply vcc 0 {vdd}
 iref_source vcc iref dc 100u
 rref_source vcc iref 200k
-xdut vcc 0 in out iref onepeak
+xdut vcc 0 in out iref vpd onepeak
 .param ipd=1m tone_amp=300u
-xpd in vcc photodiode dc={ipd} ac=0 amp={tone_amp} freq=1e9
+xpd in vpd photodiode dc={ipd} ac=0 amp={tone_amp} freq=1e9
 ccouple out load 10n
 rload load 0 50
 
@@ -37,9 +37,6 @@ xreplica_q2b q2_collector q2_base q2_emitter 0 npn13G2 Nx=1
 .control
 set num_threads=1
 
-* solver start at this corner's temperature
-alterparam start_temp = $temp
-reset
 option gear
 save v(load) v(in) v(xdut.xopen.xcore.e2) i(bq1_collector) i(eq2_collector)
 tran 2p 20n 0 2p

@@ -5,18 +5,15 @@ onepeak transimpedance at 1 GHz across the DC photocurrent
 vsupply vcc 0 {vdd}
 iref_source vcc iref dc 100u
 rref_source vcc iref 200k
-xdut vcc 0 in out iref onepeak
+xdut vcc 0 in out iref vpd onepeak
 .param ipd=0
-xpd in vcc photodiode dc={ipd} ac=1 amp=0 freq=1e9
+xpd in vpd photodiode dc={ipd} ac=1 amp=0 freq=1e9
 ccouple out load 10n
 rload load 0 50
 
 .control
 set num_threads=1
 
-* solver start at this corner's temperature
-alterparam start_temp = $temp
-reset
 save v(load)
 set zt_max = -1000
 set zt_min = 1000

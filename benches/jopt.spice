@@ -10,7 +10,7 @@ vsupply vcc 0 {vdd}
 * Sweep circuit: Q1's eight units in the input network as drawn in the core. The
 * collector sits on a bench source at Q1's operating Vce, which stands in for the
 * cascode emitter as an AC ground, and the noise is read as Q1's collector current.
-xpd sweep_in vcc photodiode dc={ipd} ac=1
+xpd sweep_in vpd photodiode dc={ipd} ac=1
 xq1a q1c sweep_in 0 0 npn13G2 Nx=1
 xq1b q1c sweep_in 0 0 npn13G2 Nx=1
 xq1c q1c sweep_in 0 0 npn13G2 Nx=1
@@ -56,7 +56,7 @@ efb sweep_fb 0 servo 0 1
 * Whole circuit, for the density that the design sets
 iref_source vcc iref dc 100u
 rref_source vcc iref 200k
-xdut vcc 0 in out iref onepeak
+xdut vcc 0 in out iref vpd onepeak
 ccouple out load 10n
 rload load 0 50
 .include ../circuits/onepeak.spice
@@ -80,9 +80,6 @@ xr8 rep_collector rep_base 0 0 npn13G2 Nx=1
 .control
 set num_threads=1
 
-* solver start at this corner's temperature
-alterparam start_temp = $temp
-reset
 set appendwrite
 
 * design point

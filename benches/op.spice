@@ -6,8 +6,8 @@ onepeak operating point
 vsupply vcc 0 {vdd}
 iref_source vcc iref dc 100u
 rref_source vcc iref 200k
-xdut vcc 0 in out iref onepeak
-xpd in vcc photodiode dc={ipd} ac=0 amp=0 freq=1e9
+xdut vcc 0 in out iref vpd onepeak
+xpd in vpd photodiode dc={ipd} ac=0 amp=0 freq=1e9
 ccouple out load 10n
 rload load 0 50
 
@@ -24,9 +24,6 @@ xreplica_cascode cascode_collector cascode_base cascode_emitter 0 npn13G2 Nx=1
 .control
 set num_threads=1
 
-* solver start at this corner's temperature
-alterparam start_temp = $temp
-reset
 op
 if v(in) < 0.3
   echo "error: no operating point"
@@ -51,7 +48,9 @@ let qrep_cascode_base_pct = 100 * i(ecascode_base) / i(ecascode_collector)
 let clamp_ua = 1e6 * @q.xdut.xopen.xcore.xqclamp_top.qnpn13g2[ic]
 let rf_mv = 1e3 * (v(xdut.fb) - v(in))
 let in_v = v(in)
+* reverse bias across the photodiode's junction
+let pd_reverse_v = v(vpd) - v(xpd.junction)
 let out_dc_mv = 1e3 * v(out)
-print sink_ma sink_vce_v rf_mv in_v out_dc_mv qrep_cascode_base_pct clamp_ua
+print sink_ma sink_vce_v rf_mv in_v pd_reverse_v out_dc_mv qrep_cascode_base_pct clamp_ua
 .endc
 .end

@@ -1,5 +1,5 @@
 * photodiode bench model
-* cathode at vcc, anode at the TIA input
+* cathode at vpd, the bias filter's output; anode at the TIA input
 .subckt photodiode anode cathode dc=0 ac=0 amp=0 freq=1e9
 * junction
 cj cathode junction 150f

@@ -6,17 +6,14 @@ onepeak start-up, supply ramp with the photocurrent present
 vsupply vcc 0 pwl(0 0.2 1u {vdd})
 iref_source vcc iref dc 100u
 rref_source vcc iref 200k
-xdut vcc 0 in out iref onepeak
-xpd in vcc photodiode dc={ipd} ac=0 amp=0 freq=1e9
+xdut vcc 0 in out iref vpd onepeak
+xpd in vpd photodiode dc={ipd} ac=0 amp=0 freq=1e9
 ccouple out load 10n
 rload load 0 50
 
 .control
 set num_threads=1
 
-* no solver start: the supply begins at 0.2 V
-alterparam start_on = 0
-reset
 option gear
 save in xdut.xopen.rep
 tran 2n 40u 0 5n

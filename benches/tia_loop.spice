@@ -5,8 +5,8 @@ onepeak shunt feedback loop gain, broken at the follower output
 vsupply vcc 0 {vdd}
 iref_source vcc iref dc 100u
 rref_source vcc iref 200k
-xdut vcc 0 in out iref follower fb ctl ctl onepeak_open
-xpd in vcc photodiode dc={ipd} ac=0 amp=0 freq=1e9
+xdut vcc 0 in out iref vpd follower fb ctl ctl onepeak_open
+xpd in vpd photodiode dc={ipd} ac=0 amp=0 freq=1e9
 ccouple out load 10n
 rload load 0 50
 
@@ -17,9 +17,6 @@ iinject 0 follower dc 0 ac 0
 .control
 set num_threads=1
 
-* solver start at this corner's temperature
-alterparam start_temp = $temp
-reset
 save follower fb vprobe#branch
 alter vprobe acmag=1
 ac dec 50 1e3 100e9

@@ -5,14 +5,14 @@ onepeak two-tone intermodulation, 150 uA tones at 2.40 and 2.41 GHz over 1 mA
 vsupply vcc 0 {vdd}
 iref_source vcc iref dc 100u
 rref_source vcc iref 200k
-xdut vcc 0 in out iref onepeak
+xdut vcc 0 in out iref vpd onepeak
 .param ipd=1m tone_amp=150u tone1=2.40e9 tone2=2.41e9
-xpd in vcc photodiode dc={ipd} ac=0 amp={tone_amp} freq={tone1}
+xpd in vpd photodiode dc={ipd} ac=0 amp={tone_amp} freq={tone1}
 ccouple out load 10n
 rload load 0 50
 
 * second tone, in parallel with the photocurrent so that it sees the junction and series resistance
-itone2 vcc xpd.junction dc 0 sin(0 {tone_amp} {tone2})
+itone2 vpd xpd.junction dc 0 sin(0 {tone_amp} {tone2})
 
 * settling time, then whole periods of the beat
 * The tones move the cancellation loop and the coupling capacitor's charge for about a
@@ -32,9 +32,6 @@ itone2 vcc xpd.junction dc 0 sin(0 {tone_amp} {tone2})
 .control
 set num_threads=1
 
-* solver start at this corner's temperature
-alterparam start_temp = $temp
-reset
 option gear
 save v(load)
 tran $&max_step $&stop_time $&start_time $&max_step

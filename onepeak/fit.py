@@ -15,7 +15,9 @@ from onepeak.rawfile import RawFileError, only_plot, vector
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
-CORE = ROOT / "circuits" / "onepeak_core.spice"
+CIRCUITS = ROOT / "circuits"
+CORE = CIRCUITS / "onepeak_core.spice"
+TOP_LEVEL = CIRCUITS / "onepeak.spice"
 
 ZT_HZ = 1e9
 HD3_AMPLITUDE = 300e-6
@@ -37,12 +39,17 @@ class FitError(Exception):
 # Decks
 
 def _inline(path):
-    """Deck text with every .include replaced by the file, paths relative to the includer"""
+    """Deck text with every .include replaced by the file, paths relative to the includer
+
+    Leaf cells are left out, since $SIGNOFF_NETLIST brings them at the corner's view.
+    """
     lines = []
     for line in Path(path).read_text().splitlines():
         match = re.match(r"^\s*\.include\s+(\S+)", line, re.IGNORECASE)
         if match:
-            lines.append(_inline(Path(path).parent / match.group(1)))
+            included = (Path(path).parent / match.group(1)).resolve()
+            if included.parent != CIRCUITS or included == TOP_LEVEL:
+                lines.append(_inline(included))
         else:
             lines.append(line)
     return "\n".join(lines)

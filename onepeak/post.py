@@ -258,7 +258,7 @@ def dc_loop(folder):
 def op(folder):
     plot = _plot(folder, "op.raw", "operating point")
     cells = netlist.read_cells(sorted(Path("circuits").glob("*.spice")))
-    devices = netlist.flatten(cells, "onepeak", "xdut", ["vcc", "0", "in", "out", "iref"],
+    devices = netlist.flatten(cells, "onepeak", "xdut", ["vcc", "0", "in", "out", "iref", "vpd"],
                               {"npn13g2"})
     if not devices:
         raise BenchError("no npn13G2 found under the top level")
