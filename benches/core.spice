@@ -65,10 +65,6 @@ xreplica_qrep1 qrep_collector qrep_base 0 0 npn13G2 Nx=1
 xreplica_qrep2 qrep_collector qrep_base 0 0 npn13G2 Nx=1
 xreplica_qrep3 qrep_collector qrep_base 0 0 npn13G2 Nx=1
 xreplica_qrep4 qrep_collector qrep_base 0 0 npn13G2 Nx=1
-xreplica_qrep5 qrep_collector qrep_base 0 0 npn13G2 Nx=1
-xreplica_qrep6 qrep_collector qrep_base 0 0 npn13G2 Nx=1
-xreplica_qrep7 qrep_collector qrep_base 0 0 npn13G2 Nx=1
-xreplica_qrep8 qrep_collector qrep_base 0 0 npn13G2 Nx=1
 
 .include photodiode.spice
 .csparam ipd_bench = {ipd}
@@ -128,7 +124,7 @@ foreach unit 1 2 3 4 5 6 7 8
 end
 let sink_ib_ua = 1e6 * sink_ib
 let tail_ic = 0
-foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+foreach unit 1 2 3 4 5 6 7 8
   let tail_ic = tail_ic + @q.xcore.xqt{$unit}.qnpn13g2[ic]
 end
 let help_ic = @q.xcore.xqhelp.qnpn13g2[ic]
@@ -136,7 +132,7 @@ let i_rf = sink_ic + q1_ib - ipd_bench
 * follower current by KCL at fb, the load being AC-coupled
 let q3_ic = tail_ic + i_rf
 let j_q1 = q1_ic / 8 / 0.063e-12 * 1e-9
-let j_rep = qrep_ic / 8 / 0.063e-12 * 1e-9
+let j_rep = qrep_ic / 4 / 0.063e-12 * 1e-9
 
 let q1_ic_ma = 1e3 * q1_ic
 let q1_vce_v = v(xcore.e2)

@@ -33,6 +33,8 @@ eq2_base q2_base 0 xdut.xopen.cas 0 1
 eq2_emitter q2_emitter 0 xdut.xopen.xcore.e2 0 1
 xreplica_q2a q2_collector q2_base q2_emitter 0 npn13G2 Nx=1
 xreplica_q2b q2_collector q2_base q2_emitter 0 npn13G2 Nx=1
+xreplica_q2c q2_collector q2_base q2_emitter 0 npn13G2 Nx=1
+xreplica_q2d q2_collector q2_base q2_emitter 0 npn13G2 Nx=1
 
 .control
 set num_threads=1

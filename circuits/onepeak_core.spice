@@ -17,6 +17,8 @@ xq1h e2 in gnd gnd npn13G2 Nx=1
 * cascode, 2 units at 0.9 mA, with room for the signal swing
 xq2a c2 cas e2 gnd npn13G2 Nx=1
 xq2b c2 cas e2 gnd npn13G2 Nx=1
+xq2c c2 cas e2 gnd npn13G2 Nx=1
+xq2d c2 cas e2 gnd npn13G2 Nx=1
 
 * load, 170 ohm, with the bleed below
 * I_RL*R_L is 0.31 V. More costs the sink its standing current at slow_cold
@@ -34,14 +36,6 @@ xq3e vcc c2 follower gnd npn13G2 Nx=1
 xq3f vcc c2 follower gnd npn13G2 Nx=1
 xq3g vcc c2 follower gnd npn13G2 Nx=1
 xq3h vcc c2 follower gnd npn13G2 Nx=1
-xq3i vcc c2 follower gnd npn13G2 Nx=1
-xq3j vcc c2 follower gnd npn13G2 Nx=1
-xq3k vcc c2 follower gnd npn13G2 Nx=1
-xq3l vcc c2 follower gnd npn13G2 Nx=1
-xq3m vcc c2 follower gnd npn13G2 Nx=1
-xq3n vcc c2 follower gnd npn13G2 Nx=1
-xq3o vcc c2 follower gnd npn13G2 Nx=1
-xq3p vcc c2 follower gnd npn13G2 Nx=1
 
 * follower tail, 16 units of npn13G2 Nx=1 over rppd w=1u l=1.6u (480 ohm), 0.6 mA each
 * The rppd drops 0.3 V, so no tail Vce reaches 1.6 V when the follower output
@@ -62,22 +56,6 @@ xqt7 follower bias_ef t7 gnd npn13G2 Nx=1
 xrt7 t7 gnd gnd rppd w=1u l=1.6u
 xqt8 follower bias_ef t8 gnd npn13G2 Nx=1
 xrt8 t8 gnd gnd rppd w=1u l=1.6u
-xqt9 follower bias_ef t9 gnd npn13G2 Nx=1
-xrt9 t9 gnd gnd rppd w=1u l=1.6u
-xqt10 follower bias_ef t10 gnd npn13G2 Nx=1
-xrt10 t10 gnd gnd rppd w=1u l=1.6u
-xqt11 follower bias_ef t11 gnd npn13G2 Nx=1
-xrt11 t11 gnd gnd rppd w=1u l=1.6u
-xqt12 follower bias_ef t12 gnd npn13G2 Nx=1
-xrt12 t12 gnd gnd rppd w=1u l=1.6u
-xqt13 follower bias_ef t13 gnd npn13G2 Nx=1
-xrt13 t13 gnd gnd rppd w=1u l=1.6u
-xqt14 follower bias_ef t14 gnd npn13G2 Nx=1
-xrt14 t14 gnd gnd rppd w=1u l=1.6u
-xqt15 follower bias_ef t15 gnd npn13G2 Nx=1
-xrt15 t15 gnd gnd rppd w=1u l=1.6u
-xqt16 follower bias_ef t16 gnd npn13G2 Nx=1
-xrt16 t16 gnd gnd rppd w=1u l=1.6u
 
 * feedback, 660 ohm: 49 dBohm at tt
 xrf fb in gnd rppd w=2u l=4.8u
@@ -101,7 +79,7 @@ xmbleed e2 pref vcc vcc sg13_hv_pmos w=140u l=0.5u ng=7
 xqclamp_top e2 e2 clamp_mid gnd npn13G2 Nx=1
 xqclamp_bottom clamp_mid clamp_mid gnd gnd npn13G2 Nx=1
 * Qrep feed, 3.2 mA, equal to Q1's current
-xmfeed crep pref vcc vcc sg13_hv_pmos w=320u l=0.5u ng=16
+xmfeed crep pref vcc vcc sg13_hv_pmos w=160u l=0.5u ng=8
 
 * bias device, 8 units like Q1, at Q1's density, Vce and power density
 * Eight units keep Q1's current within 5 % (1 sigma) of its target.
@@ -109,16 +87,10 @@ xqrep1 erep rep gnd gnd npn13G2 Nx=1
 xqrep2 erep rep gnd gnd npn13G2 Nx=1
 xqrep3 erep rep gnd gnd npn13G2 Nx=1
 xqrep4 erep rep gnd gnd npn13G2 Nx=1
-xqrep5 erep rep gnd gnd npn13G2 Nx=1
-xqrep6 erep rep gnd gnd npn13G2 Nx=1
-xqrep7 erep rep gnd gnd npn13G2 Nx=1
-xqrep8 erep rep gnd gnd npn13G2 Nx=1
 * cascode, 4 units at 0.8 mA, near Q2's density so that Qrep's Vce follows
 * Q1's. Two units saturated internally at ff, 2.625 V and 85 C.
 xqrep_cas1 crep cas erep gnd npn13G2 Nx=1
 xqrep_cas2 crep cas erep gnd npn13G2 Nx=1
-xqrep_cas3 crep cas erep gnd npn13G2 Nx=1
-xqrep_cas4 crep cas erep gnd npn13G2 Nx=1
 
 * helper follower drives the bias device's bases, 95 uA from a 9 kohm pull-down
 * Its 5 kohm collector rppd drops about 0.5 V to keep its Vce under 1.6 V at fast_hot.
