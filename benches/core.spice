@@ -59,6 +59,8 @@ eq2_base q2_base 0 cas 0 1
 eq2_emitter q2_emitter 0 xcore.e2 0 1
 xreplica_q2a q2_collector q2_base q2_emitter 0 npn13G2 Nx=1
 xreplica_q2b q2_collector q2_base q2_emitter 0 npn13G2 Nx=1
+xreplica_q2c q2_collector q2_base q2_emitter 0 npn13G2 Nx=1
+xreplica_q2d q2_collector q2_base q2_emitter 0 npn13G2 Nx=1
 bqrep_base qrep_base 0 v = min(v(rep), 1.05)
 bqrep_collector qrep_collector 0 v = max(min(v(xcore.erep), 2.0), 0)
 xreplica_qrep1 qrep_collector qrep_base 0 0 npn13G2 Nx=1
