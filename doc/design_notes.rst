@@ -311,6 +311,21 @@ resistor values are from an .op of the rppd alone at tt.
 27.6 fF, 17.0 fF of it to gnd, 7.2 fF to rep (Qrep's bases run beside Q1's in
 the common-centroid array) and 0.55 fF of wiring to fb beside C_F.
 
+**Cut arrays off the grid.** The first drawing of the lighter core had 1524
+Via1 and 3704 Via2 cuts off the 5 nm drawing grid, and five Via2 cuts 1 nm
+too narrow (V2.a), in `signoff run signoff/onepeak_core.toml --only drc,lvs`.
+The via helper centred each array of cuts in its metal, and where the metal
+spans an odd number of grid steps the array fell half a step off the grid.
+The narrower vcc strap and the shorter buses of the lighter core gave such
+spans. The helper now rounds each array's corner down onto the grid.
+
+**Cascode stubs over their current.** A check of the drawn currents against
+the SG13G2 Process Specification (section 2.15, Maximum Current Densities)
+found that each unit of Qrep's cascode, at 0.8 mA, reached crep through a
+0.6 um Metal1 stub, which is rated for 0.6 mA. Q2's units had done the same
+at 0.9 mA before the lighter core gave Q2 four units of 0.45 mA. Qrep's
+cascode units now have 0.8 um stubs.
+
 Crossed corners
 ---------------
 

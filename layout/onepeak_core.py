@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Draws onepeak_core into build/gds/onepeak_core.gds; with --png it also renders doc/onepeak_core_layout.png."""
+import math
 import os
 import sys
 
@@ -16,12 +17,16 @@ PNG = os.path.join(ROOT, "doc/onepeak_core_layout.png")
 
 # devices, as in the core schematic (sizes in um)
 Q1_UNITS = 8
-QREP_UNITS = 8
-ARRAY = ["DQRQRQRQRD", "DRQRQRQRQD"]  # lower row upright, upper row flipped; Q = Q1, R = Qrep, D = dummy
-CASCODE_ROW = ["xqrep_cas1", "xqrep_cas2", "xqrep_cas3", "xqrep_cas4", "xqhelp", "xq2a", "xq2b"]
-CASCODE_COLUMN = 2
+QREP_UNITS = 4
+# Qrep takes the ends of the lower row and the middle of the upper one. Its centroid is Q1's, and its
+# spread along the rows comes closer to Q1's than with one pattern repeated in both rows.
+ARRAY = ["DRQQQQRD", "DQQRRQQD"]  # lower row upright, upper row flipped; Q = Q1, R = Qrep, D = dummy
+# Q2 and Qrep's cascode drop to e2 and erep on Metal4, so they keep off the array's end columns, where
+# in and rep are joined on Metal4. The helper drops on Metal3 and takes the rep end.
+CASCODE_ROW = ["xq2a", "xq2b", "xqrep_cas1", "xqrep_cas2", "xq2c", "xq2d", "xqhelp"]
+CASCODE_COLUMN = 1
 CLAMP_COLUMN = len(ARRAY[0])  # e2 clamp, past the array's right dummy
-FOLLOWERS = 16
+FOLLOWERS = 8
 SINKS = 8
 R_TAIL = (1.0, 1.6)
 R_SINK = (1.0, 2.8)
@@ -36,23 +41,24 @@ C_SINK = 36.5
 C_CAS = 25.0
 PMOS_L = 0.5
 RAIL = 1.2  # mirror source rail, Metal1 to Metal3
-PMOS = [("diode", 20.0, 1), ("bleed", 140.0, 7), ("feed", 320.0, 16)]
+PMOS = [("diode", 20.0, 1), ("bleed", 140.0, 7), ("feed", 160.0, 8)]
 
 assert sum(row.count("Q") for row in ARRAY) == Q1_UNITS
 assert sum(row.count("R") for row in ARRAY) == QREP_UNITS
 
 # grid
+DRAWING_GRID = 0.005
 PITCH = 6.3  # npn13G2 rings abut and merge
 RING_LOW, RING_HIGH = 3.13, 3.58  # ring edge below and above an upright unit's emitter
 BUS_WIDTH, BUS_SPACE, BUS_EDGE = 0.8, 0.6, 0.4
 
 # current straps, after the SG13G2 Process Specification, section 2.15 (Maximum Current Densities)
-# vcc brings 11.5 mA to the followers, R_L and the helper, and the follower strap takes up to 10 mA
-# to fb, so both are drawn for 14 mA to leave room for the signal.
+# vcc brings 6.7 mA to the followers, R_L and the helper. The follower strap carries less, since each
+# tail unit sits under its follower, and both are drawn for 9 mA to leave room for the signal.
 J_METAL = 2.0  # mA/um, Metal2 to Metal5
-STRAP_CURRENT = 14.0
+STRAP_CURRENT = 9.0
 STRAP = STRAP_CURRENT / J_METAL / 2  # each strap runs on two metals
-WIDE_BUS = {"vcc": STRAP, "follower": STRAP, "crep": 1.6, "c2": 1.0}
+WIDE_BUS = {"vcc": STRAP, "follower": STRAP, "c2": 1.0}
 
 LAYERS = {
     "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "tgo": (44, 0),
@@ -74,6 +80,12 @@ def box(layer, x1, y1, x2, y2):
     top.shapes(layout.layer(*LAYERS[layer])).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
+def on_grid(value):
+    """Rounds down to the drawing grid. A cut array centred in a span of an odd number of grid steps
+    would fall between grid points."""
+    return math.floor(value / DRAWING_GRID + 1e-6) * DRAWING_GRID
+
+
 def cuts(layer, x1, y1, x2, y2):
     cut, size, space, margin = CUTS[layer]
 
@@ -86,8 +98,8 @@ def cuts(layer, x1, y1, x2, y2):
         space = 0.29  # V1.b1 to V4.b1: arrays beyond 3 x 3 need wider spacing
         nx, ny = count(space)
     assert nx > 0 and ny > 0, (layer, x1, y1, x2, y2)
-    x0 = (x1 + x2 - nx * size - (nx - 1) * space) / 2
-    y0 = (y1 + y2 - ny * size - (ny - 1) * space) / 2
+    x0 = on_grid((x1 + x2 - nx * size - (nx - 1) * space) / 2)
+    y0 = on_grid((y1 + y2 - ny * size - (ny - 1) * space) / 2)
     for i in range(nx):
         for j in range(ny):
             x, y = x0 + i * (size + space), y0 + j * (size + space)
@@ -166,7 +178,7 @@ def stub(x, y_from, gap, net, width=0.6):
     gap.reach[net] += [x - width / 2 + 0.3, x + width / 2 - 0.3]
 
 
-def hbt(x, y, flip, collector=None, base=None, below=None, above=None):
+def hbt(x, y, flip, collector=None, base=None, below=None, above=None, width=0.6):
     """One npn13G2 unit. Stubs from the row below a gap run 0.5 um left of the unit's axis and stubs
     from the row above 0.5 um right of it, so the two rows can share the gap's buses."""
     place(npn, db.DTrans(db.DTrans.M0 if flip else db.DTrans.R0, x, y))
@@ -175,9 +187,9 @@ def hbt(x, y, flip, collector=None, base=None, below=None, above=None):
         if net is not None:
             y_terminal = y + sign * offset
             if y_terminal > y:
-                stub(x - 0.5, y_terminal, above, net)
+                stub(x - 0.5, y_terminal, above, net, width)
             else:
-                stub(x + 0.5, y_terminal, below, net)
+                stub(x + 0.5, y_terminal, below, net, width)
 
 
 def drop(x, y_emitter, y_to, metal, gap=None, net=None):
@@ -191,7 +203,7 @@ def drop(x, y_emitter, y_to, metal, gap=None, net=None):
 
 
 ring_left = column(0) - 3.15 - 0.7 - 0.39
-ring_right = column(FOLLOWERS) + 3.15 + 0.7 + 0.39  # the last column holds R_L
+ring_right = column(FOLLOWERS) + 3.15 + 0.7 + 0.39  # the last column holds R_L, the clamp and a sink unit
 
 # rows and gaps, bottom to top
 y_sink_res = 2.6
@@ -267,7 +279,8 @@ for k, name in enumerate(CASCODE_ROW):
         drop(x, y_cascode, g3.y["rep"], "m3", g3, "rep")
         label("chelp", x + 0.5, y_cascode - 2.6)
     elif name.startswith("xqrep_cas"):
-        hbt(x, y_cascode, False, "crep", "cas", g3, g4)
+        # Each unit carries 0.8 mA, more than a 0.6 um Metal1 stub may, so its stubs are 0.8 um wide.
+        hbt(x, y_cascode, False, "crep", "cas", g3, g4, 0.8)
         drop(x, y_cascode, g2.y["erep"], "m4", g2, "erep")
         label("crep", x - 0.5, y_cascode + 2.6)
     else:
@@ -407,7 +420,7 @@ port("cas", x_cap - 4.0, g3.y["cas"], "m2")
 # PMOS mirror: gates on a poly bar, drains on Metal2, sources up to the vcc rail
 y_low_tie = height + 0.78 + 3.0
 y_pmos = y_low_tie + 2.55
-x_pmos = column(1) + 3.5
+x_pmos = column(1) + 2.7
 source_bar = y_pmos + max(w / ng for _, w, ng in PMOS) + 0.5
 mirror = {}
 for name, w, ng in PMOS:
