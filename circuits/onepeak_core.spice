@@ -14,7 +14,9 @@ xq1f e2 in gnd gnd npn13G2 Nx=1
 xq1g e2 in gnd gnd npn13G2 Nx=1
 xq1h e2 in gnd gnd npn13G2 Nx=1
 
-* cascode, 2 units at 0.9 mA, with room for the signal swing
+* cascode, 4 units at 0.45 mA
+* At 0.9 mA a unit on two units the tone swung Q2 from 0.35 to 1.47 mA a unit at
+* slow_hot, and its transit time moved with it.
 xq2a c2 cas e2 gnd npn13G2 Nx=1
 xq2b c2 cas e2 gnd npn13G2 Nx=1
 xq2c c2 cas e2 gnd npn13G2 Nx=1
@@ -25,9 +27,9 @@ xq2d c2 cas e2 gnd npn13G2 Nx=1
 * under mismatch, less costs HD3 through the loop gain (160 ohm: 3 dB worse).
 xrl vcc c2 gnd rppd w=6u l=3.66u
 
-* follower, 16 units at 0.6 mA
-* Low density lowers Vbe3, which buys sink current at slow_cold. Sixteen units
-* rather than eight took about 3 dB off HD3 in the worst mismatch sample.
+* follower, 8 units at 0.6 mA
+* Sixteen units at 0.3 mA drew 0.5 mW more and lost 6 dB of HD3 in the worst
+* mismatch sample at slow_hot.
 xq3a vcc c2 follower gnd npn13G2 Nx=1
 xq3b vcc c2 follower gnd npn13G2 Nx=1
 xq3c vcc c2 follower gnd npn13G2 Nx=1
@@ -37,7 +39,7 @@ xq3f vcc c2 follower gnd npn13G2 Nx=1
 xq3g vcc c2 follower gnd npn13G2 Nx=1
 xq3h vcc c2 follower gnd npn13G2 Nx=1
 
-* follower tail, 16 units of npn13G2 Nx=1 over rppd w=1u l=1.6u (480 ohm), 0.6 mA each
+* follower tail, 8 units of npn13G2 Nx=1 over rppd w=1u l=1.6u (480 ohm), 0.6 mA each
 * The rppd drops 0.3 V, so no tail Vce reaches 1.6 V when the follower output
 * rises at fast_hot.
 xqt1 follower bias_ef t1 gnd npn13G2 Nx=1
@@ -68,7 +70,7 @@ xrbt fb out gnd rppd w=6u l=0.89u
 * PMOS mirror, 20 um / 0.5 um fingers at 200 uA
 * The Qrep feed has only 0.55 V of drain headroom at slow_cold, which sets the
 * fingers' low density. Diode, bleed and feed are copies of one finger. Wide
-* fingers keep the extracted mirror at 24 devices: as 96 fingers of 5 um its
+* fingers keep the extracted mirror at 16 devices: as fingers of 5 um its
 * operating point at fast_hot and 2 mA would not converge.
 xmdiode pref pref vcc vcc sg13_hv_pmos w=20u l=0.5u ng=1
 * bleed into e2, 1.4 mA, so Q2 and R_L carry 1.8 mA
@@ -78,17 +80,18 @@ xmbleed e2 pref vcc vcc sg13_hv_pmos w=140u l=0.5u ng=7
 * bleed (start-up, and the first Newton steps), and Q1's self-heating runs away.
 xqclamp_top e2 e2 clamp_mid gnd npn13G2 Nx=1
 xqclamp_bottom clamp_mid clamp_mid gnd gnd npn13G2 Nx=1
-* Qrep feed, 3.2 mA, equal to Q1's current
+* Qrep feed, 1.6 mA, half of Q1's current
 xmfeed crep pref vcc vcc sg13_hv_pmos w=160u l=0.5u ng=8
 
-* bias device, 8 units like Q1, at Q1's density, Vce and power density
-* Eight units keep Q1's current within 5 % (1 sigma) of its target.
+* bias device, 4 units at Q1's density, Vce and power density
+* Four units against Q1's eight leave Q1's current about 6 % (1 sigma) from its
+* target, for half the feed's power.
 xqrep1 erep rep gnd gnd npn13G2 Nx=1
 xqrep2 erep rep gnd gnd npn13G2 Nx=1
 xqrep3 erep rep gnd gnd npn13G2 Nx=1
 xqrep4 erep rep gnd gnd npn13G2 Nx=1
-* cascode, 4 units at 0.8 mA, near Q2's density so that Qrep's Vce follows
-* Q1's. Two units saturated internally at ff, 2.625 V and 85 C.
+* cascode, 2 units at 0.8 mA, so that Qrep's Vce follows Q1's
+* Units at 1.6 mA each saturated internally at ff, 2.625 V and 85 C.
 xqrep_cas1 crep cas erep gnd npn13G2 Nx=1
 xqrep_cas2 crep cas erep gnd npn13G2 Nx=1
 
