@@ -22,10 +22,10 @@ xq2b c2 cas e2 gnd npn13G2 Nx=1
 xq2c c2 cas e2 gnd npn13G2 Nx=1
 xq2d c2 cas e2 gnd npn13G2 Nx=1
 
-* load, 170 ohm, with the bleed below
-* I_RL*R_L is 0.31 V. More costs the sink its standing current at slow_cold
-* under mismatch, less costs HD3 through the loop gain (160 ohm: 3 dB worse).
-xrl vcc c2 gnd rppd w=6u l=3.66u
+* load, 180 ohm, with the bleed below
+* I_RL*R_L is 0.32 V. More costs the sink its standing current at slow_cold
+* under mismatch, less costs HD3 through the loop gain and Q2's current.
+xrl vcc c2 gnd rppd w=6u l=3.89u
 
 * follower, 8 units at 0.6 mA
 * Sixteen units at 0.3 mA drew 0.5 mW more and lost 6 dB of HD3 in the worst
@@ -120,11 +120,17 @@ xqsink7 in sink_base sink_emitter7 gnd npn13G2 Nx=1
 xrsink7 sink_emitter7 gnd gnd rppd w=1u l=2.8u
 xqsink8 in sink_base sink_emitter8 gnd npn13G2 Nx=1
 xrsink8 sink_emitter8 gnd gnd rppd w=1u l=2.8u
-* ctl series rppd and base decoupling, 2 kohm and 2 pF, pole near 40 MHz
-* The pole sits far above the cancellation loop's crossover. A lower one filters
-* more of the op-amp's noise but raised the loop's peaking near 3 MHz (0.74 dB to 1.0 dB).
-xrctl ctl sink_base gnd rppd w=1u l=7.5u
+* ctl series rppd and base decoupling, 4 kohm and 2 pF, pole near 20 MHz
+* The pole sits far above the cancellation loop's crossover and takes the op-amp's
+* and bias cell's noise off the band's low end. At 2 kohm the noise at fast_hot
+* was 0.45 pA/rtHz higher.
+xrctl ctl sink_base gnd rppd w=1u l=15u
 xcsink sink_base gnd cap_cmim w=36.5u l=36.5u
+
+* pull-up into in, 12 kohm, 0.14 mA at tt
+* The sink carries it beside R_F's current, which keeps the sink's standing
+* current at slow_cold under mismatch with the larger R_L.
+xrpull vcc in gnd rppd w=0.5u l=22.8u
 
 * cas decoupling, 0.94 pF: 17 ohm at 10 GHz on the cascode bases
 xccas cas gnd cap_cmim w=25u l=25u
