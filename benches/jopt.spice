@@ -22,6 +22,7 @@ xq1h q1c sweep_in 0 0 npn13G2 Nx=1
 vq1c q1c 0 {vce_q1}
 hsense sense 0 vq1c 1
 xrf sweep_fb sweep_in 0 rppd w=2u l=4.8u
+xrpull vcc sweep_in 0 rppd w=0.5u l=22.8u
 
 * sink as drawn, for its capacitance at the input
 * Its noise is in every point's total, but it does not move with Q1's density.
@@ -41,7 +42,7 @@ xqsink7 sweep_in sink_base sink_emitter7 0 npn13G2 Nx=1
 xrsink7 sink_emitter7 0 0 rppd w=1u l=2.8u
 xqsink8 sweep_in sink_base sink_emitter8 0 npn13G2 Nx=1
 xrsink8 sink_emitter8 0 0 rppd w=1u l=2.8u
-xrctl sweep_ctl sink_base 0 rppd w=1u l=7.5u
+xrctl sweep_ctl sink_base 0 rppd w=1u l=15u
 xcsink sink_base 0 cap_cmim w=36.5u l=36.5u
 vctl sweep_ctl 0 {vsink_base}
 
