@@ -326,6 +326,13 @@ found that each unit of Qrep's cascode, at 0.8 mA, reached crep through a
 at 0.9 mA before the lighter core gave Q2 four units of 0.45 mA. Qrep's
 cascode units now have 0.8 um stubs.
 
+**Pull-up beside R_F.** The 12 kohm pull-up runs up the left side of the
+ring from R_F's in end to the vcc bus. Drawn with its in end straight on the
+in bus, its SalBlock came within 0.2 um of R_F's head (Sal.d, Sal.e), and
+just above that head its EXTBlock left a notch under 0.31 um with R_F's
+(EXTB.b). It now starts 1.2 um above R_F's head and reaches the in bus
+through a 2.3 um Metal1 tail, which adds 0.3 fF to in, nearly all of it to gnd.
+
 Crossed corners
 ---------------
 

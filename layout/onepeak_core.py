@@ -30,13 +30,14 @@ FOLLOWERS = 8
 SINKS = 8
 R_TAIL = (1.0, 1.6)
 R_SINK = (1.0, 2.8)
-R_L = (6.0, 3.66)
+R_L = (6.0, 3.89)
 R_F = (2.0, 4.8)
 C_F = 2.5
 R_BT = (6.0, 0.89)
 R_HELP_C = (1.0, 19.0)
 R_HELP_E = (1.0, 34.4)
-R_CTL = (1.0, 7.5)
+R_CTL = (1.0, 15.0)
+R_PULL = (0.5, 22.8)
 C_SINK = 36.5
 C_CAS = 25.0
 PMOS_L = 0.5
@@ -356,8 +357,19 @@ place(layout.create_cell("cmim", "SG13_dev", {"w": f"{C_F}u", "l": f"{C_F}u"}), 
 box("tm1", x_cf - 0.82, y_in - 0.82, x_cf + 0.82, y_mim + 0.5)
 box("m5", fb_pad.left - 2.0, y_mim - 0.6, x_cf - C_F / 2, fb_end.top)
 
+# pull-up between the ring and R_F, from the in bus up to the vcc bus
+# It starts above R_F's in end, because its SalBlock must keep 0.2 um from R_F's head (Sal.d, Sal.e)
+# and its EXTBlock 0.31 um from R_F's (EXTB.b). A short Metal1 tail takes its in end down to the bus.
+pull_up = rppd(*R_PULL)
+trans = db.DTrans(ring_left - 1.5, in_pad.top + 1.2)
+place(pull_up, trans)
+pull_in_end, pull_vcc_end = sorted(pins(pull_up, trans), key=lambda b: b.bottom)
+box("m1", pull_in_end.left, y_in - 0.23, pull_in_end.right, pull_in_end.top)
+cuts("m1", pull_in_end.left, y_in - 0.23, pull_in_end.right, y_in + 0.23)
+stub(pull_vcc_end.center().x, g5.span("vcc")[0], g5, "vcc")
+
 for gap, net in ((g5, "follower"), (g6, "bias_ef")):
-    x = ring_left - 1.2 - gap.width[net] / 2
+    x = ring_left - 2.2 - gap.width[net] / 2
     gap.reach[net].append(x)
     port(net, x, gap.y[net], "m2", gap.width[net] / 2)
 

@@ -29,7 +29,7 @@ It is a single-ended, inductor-less shunt-feedback TIA. Q1 (8 unit npn13G2) with
 | onepeak_lowpass | a b gnd | 12 kohm rppd and 0.73 pF cmim, one on in and one on rep |
 | onepeak_open, onepeak | vcc gnd in out iref (onepeak_open adds follower fb opamp_out ctl) | the four blocks, with estimated wire loads on cas, rep and ctl; onepeak_open leaves both loops open for the loop testbenches, onepeak closes them |
 
-The photodiode testbench model is in benches/photodiode.spice (cathode at vcc, anode at in). The core's layout (layout/onepeak_core.py, 172 x 109 um) puts Q1 and Qrep in one common-centroid array of two rows with dummy units at their ends, the sink, R_F and C_F beside Q1 at the input, and the follower with its tail on the output side.
+The photodiode testbench model is in benches/photodiode.spice (cathode at vcc, anode at in). The core's layout (layout/onepeak_core.py, 122 x 105 um) puts Q1 and Qrep in one common-centroid array of two rows with dummy units at their ends, the sink, R_F, C_F and the pull-up beside Q1 at the input, and the follower with its tail on the output side.
 
 ![onepeak_core layout](doc/onepeak_core_layout.png)
 
