@@ -74,7 +74,7 @@ xrbt fb out gnd rppd w=6u l=0.89u
 * operating point at fast_hot and 2 mA would not converge.
 xmdiode pref pref vcc vcc sg13_hv_pmos w=20u l=0.5u ng=1
 * bleed into e2, 1.4 mA, so Q2 and R_L carry 1.8 mA
-xmbleed e2 pref vcc vcc sg13_hv_pmos w=140u l=0.5u ng=7
+xmbleed e2 pref vcc vcc sg13_hv_pmos w=120u l=0.5u ng=6
 * e2 clamp, two diodes, about 1.55 V at 85 C
 * Without it the bleed lifts e2 towards vcc whenever Q1 carries less than the
 * bleed (start-up, and the first Newton steps), and Q1's self-heating runs away.
@@ -130,7 +130,7 @@ xcsink sink_base gnd cap_cmim w=36.5u l=36.5u
 * pull-up into in, 12 kohm, 0.14 mA at tt
 * The sink carries it beside R_F's current, which keeps the sink's standing
 * current at slow_cold under mismatch with the larger R_L.
-xrpull vcc in gnd rppd w=0.5u l=22.8u
+xrpull vcc in gnd rppd w=0.5u l=17u
 
 * cas decoupling, 0.94 pF: 17 ohm at 10 GHz on the cascode bases
 xccas cas gnd cap_cmim w=25u l=25u

@@ -37,12 +37,12 @@ R_BT = (6.0, 0.89)
 R_HELP_C = (1.0, 19.0)
 R_HELP_E = (1.0, 34.4)
 R_CTL = (1.0, 15.0)
-R_PULL = (0.5, 22.8)
+R_PULL = (0.5, 17.0)
 C_SINK = 36.5
 C_CAS = 25.0
 PMOS_L = 0.5
 RAIL = 1.2  # mirror source rail, Metal1 to Metal3
-PMOS = [("diode", 20.0, 1), ("bleed", 140.0, 7), ("feed", 160.0, 8)]
+PMOS = [("diode", 20.0, 1), ("bleed", 120.0, 6), ("feed", 160.0, 8)]
 
 assert sum(row.count("Q") for row in ARRAY) == Q1_UNITS
 assert sum(row.count("R") for row in ARRAY) == QREP_UNITS
@@ -366,7 +366,7 @@ place(pull_up, trans)
 pull_in_end, pull_vcc_end = sorted(pins(pull_up, trans), key=lambda b: b.bottom)
 box("m1", pull_in_end.left, y_in - 0.23, pull_in_end.right, pull_in_end.top)
 cuts("m1", pull_in_end.left, y_in - 0.23, pull_in_end.right, y_in + 0.23)
-stub(pull_vcc_end.center().x, g5.span("vcc")[0], g5, "vcc")
+stub(pull_vcc_end.center().x, pull_vcc_end.center().y, g5, "vcc")
 
 for gap, net in ((g5, "follower"), (g6, "bias_ef")):
     x = ring_left - 2.2 - gap.width[net] / 2
@@ -432,7 +432,7 @@ port("cas", x_cap - 4.0, g3.y["cas"], "m2")
 # PMOS mirror: gates on a poly bar, drains on Metal2, sources up to the vcc rail
 y_low_tie = height + 0.78 + 3.0
 y_pmos = y_low_tie + 2.55
-x_pmos = column(1) + 2.7
+x_pmos = column(1) + 3.5
 source_bar = y_pmos + max(w / ng for _, w, ng in PMOS) + 0.5
 mirror = {}
 for name, w, ng in PMOS:
