@@ -22,7 +22,7 @@ xq1h q1c sweep_in 0 0 npn13G2 Nx=1
 vq1c q1c 0 {vce_q1}
 hsense sense 0 vq1c 1
 xrf sweep_fb sweep_in 0 rppd w=2u l=4.8u
-xrpull vcc sweep_in 0 rppd w=0.5u l=22.8u
+xrpull vcc sweep_in 0 rppd w=0.5u l=17u
 
 * sink as drawn, for its capacitance at the input
 * Its noise is in every point's total, but it does not move with Q1's density.
