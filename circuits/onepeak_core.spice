@@ -70,7 +70,7 @@ xrbt fb out gnd rppd w=6u l=0.89u
 * PMOS mirror, 20 um / 0.5 um fingers at 200 uA
 * The Qrep feed has only 0.55 V of drain headroom at slow_cold, which sets the
 * fingers' low density. Diode, bleed and feed are copies of one finger. Wide
-* fingers keep the extracted mirror at 16 devices: as fingers of 5 um its
+* fingers keep the extracted mirror at 15 devices: as fingers of 5 um its
 * operating point at fast_hot and 2 mA would not converge.
 xmdiode pref pref vcc vcc sg13_hv_pmos w=20u l=0.5u ng=1
 * bleed into e2, 1.2 mA, so Q2 and R_L carry 2.0 mA
