@@ -307,9 +307,11 @@ The pull-up is the better cure, since it leaves the loop gain alone, but it
 needs a vcc route across the drawn core to the input and was not drawn. The
 resistor values are from an .op of the rppd alone at tt.
 
-**Input capacitance of the drawn core.** The extracted in net carries
+**Input capacitance of the drawn core.** The first drawn core's in net carried
 27.6 fF, 17.0 fF of it to gnd, 7.2 fF to rep (Qrep's bases run beside Q1's in
-the common-centroid array) and 0.55 fF of wiring to fb beside C_F.
+the common-centroid array) and 0.55 fF of wiring to fb beside C_F. The lighter
+core's carries 25.6 fF, 16.6 fF to gnd, 5.1 fF to rep, 0.8 fF to e2 and 0.6 fF
+to fb (`signoff extract signoff/onepeak_core.toml onepeak_core`).
 
 **Cut arrays off the grid.** The first drawing of the lighter core had 1524
 Via1 and 3704 Via2 cuts off the 5 nm drawing grid, and five Via2 cuts 1 nm
@@ -326,7 +328,7 @@ found that each unit of Qrep's cascode, at 0.8 mA, reached crep through a
 at 0.9 mA before the lighter core gave Q2 four units of 0.45 mA. Qrep's
 cascode units now have 0.8 um stubs.
 
-**Pull-up beside R_F.** The 12 kohm pull-up runs up the left side of the
+**Pull-up beside R_F.** The pull-up (12 kohm when it was first drawn, 9 kohm now) runs up the left side of the
 ring from R_F's in end to the vcc bus. Drawn with its in end straight on the
 in bus, its SalBlock came within 0.2 um of R_F's head (Sal.d, Sal.e), and
 just above that head its EXTBlock left a notch under 0.31 um with R_F's
@@ -527,3 +529,152 @@ settled. A 4 ps step against 2 ps moved IM3 by 0.011 dB at tt, so the
 testbench steps at 4 ps. The sum product at 4.81 GHz is large, -30.2 dBc at
 tt and -28.3 dBc at slow_hot; the model's larger IM2 product is -31.2 and
 -29.3 dBc.
+
+A lighter core
+--------------
+
+Two cores must fit the specification's 60 mW, so the single-ended onepeak was
+brought from 44.66 mW to under 30 mW at tt (project row power_light). The
+first drawn core spent 9.6 mA on the follower's tail and 3.2 mA on Qrep's feed.
+Each attempt below kept every row of the specification; HD3 is the worst of
+the 16 mismatch samples at slow_hot, the corner where it binds, and the sink's
+current is the least of the 16 samples at slow_cold with no photocurrent.
+Figures are from `signoff sim signoff/onepeak.toml BENCH --corner CORNER`
+(power at tt, hd3 at slow_hot, noise at fast_hot, ac at slow_hot with 2 mA for
+the upper -3 dB frequency, op at slow_cold), with `--schematic` where the view
+says so. The op testbench's DC figures do not depend on the view, since the
+extraction adds only capacitance, but the mismatch draws follow the device
+list, so the two views' samples are different dice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 12 10 10 14
+
+   * - attempt
+     - view
+     - power, mW
+     - HD3, dBc
+     - noise, pA/rtHz
+     - f_high, GHz
+     - sink, mA
+   * - 1. follower and tail 8 units at 0.6 mA, Qrep 4 units (1.6 mA),
+       its cascode 2 units, Q2 4 units
+     - schematic
+     - 28.26
+     - -47.22
+     - 16.75
+     - 8.28
+     - 0.233 (15 of 16)
+   * - 1.
+     - extracted
+     -
+     - -43.55
+     - 16.80
+     -
+     - 0.222 (15 of 16)
+   * - 2. as 1, follower and tail 16 units at 0.3 mA
+     - schematic
+     - 28.74
+     - -40.78 (15 of 16)
+     - 16.82
+     - 8.93
+     - 0.237 (15 of 16)
+   * - 3. as 1, R_L 190 ohm, 12 kohm pull-up into in, ctl resistor 4 kohm
+     - schematic
+     -
+     - -50.27
+     - 16.54
+     - 9.13
+     - 0.213 (14 of 16)
+   * - 4. as 3, R_L 180 ohm
+     - schematic
+     - 28.55
+     - -49.02
+     - 16.59
+     - 8.70
+     - 0.248 (13 of 16)
+   * - 4.
+     - extracted
+     -
+     - -42.81
+     - 16.65
+     - 8.96
+     -
+   * - 5. as 4, bleed 1.2 mA, 9 kohm pull-up (kept)
+     - extracted
+     - 28.52
+     - -48.34
+     - 16.67
+     - 8.88
+     - 0.251
+   * - 5.
+     - schematic
+     -
+     - -50.87
+     -
+     -
+     -
+
+"15 of 16" marks a run in which one sample's operating point was lost (see
+Operating point without a solver start); the figure is the worst of the
+others. Halving Qrep to four units at Q1's density saved 4 mW and took the
+sigma of Q1's current against Qrep from 5 % to about 6 %. With four Q2 units
+instead of two and half the follower's current, attempt 1 read -47.22 dBc at
+slow_hot on the schematic, where the first drawn core had read -45.87 dBc.
+Spreading the follower over 16 units at half the density cost 6 dB in the
+worst sample.
+
+**Q2 starved in the low samples.** HD3 over mismatch follows Q1's current in
+each sample almost exactly. In the extracted run of attempt 4 the worst sample
+had Q1's swing at 40.9 % of its standing current against 36.7 % nominal, so
+Q1 ran about 10 % low. The bleed is a fixed current, so the whole shortfall
+came off Q2, whose least current under the tone fell to 0.22 mA (four units)
+and HD3 to -42.8 dBc, while samples with Q2 above 0.5 mA stayed under
+-47 dBc. Attempt 5 cut the bleed from 1.4 to 1.2 mA, which gives Q2 0.2 mA
+more in every sample, and widened the pull-up to 9 kohm to pay for the
+36 mV that R_L then drops.
+
+**Noise paid for the pull-up.** The pull-up's own noise is small beside the
+sink's, and the sink carries its current too. A lower corner on the sink's
+ctl filter (4 kohm instead of 2 kohm beside its 2 pF, 20 MHz) took 0.45 pA/rtHz
+off the noise at fast_hot on the schematic (16.75 to 16.30), because the
+op-amp's, the bias cell's and the ctl resistor's noise reach the sink's base
+through it at the band's low end, and the peaking at fast_hot rose from 1.04
+to 1.11 dB. The noise contributors at fast_hot for attempt 1 (extracted,
+`noise_contributors`): sink rppd 11.3, sink HBTs 6.7, R_F 5.9, op-amp 5.5,
+Q1 3.8, ctl 3.0 and bias cell 2.3 pA/rtHz.
+
+HD3 of attempt 5 over the 16 mismatch samples at every corner, extracted
+(fast_cold is the worst of the samples that converged):
+
+.. list-table::
+   :header-rows: 1
+
+   * - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - -51.03
+     - -51.30
+     - -48.34
+     - -54.14 (11 of 16)
+     - -51.19
+
+Photodiode bias filter
+----------------------
+
+With the photodiode's cathode on vcc, the junction's 150 fF coupled the
+supply straight into in. onepeak_photodiode_filter feeds the cathode through
+a 100 ohm rppd with 10 pF of cmim to gnd (two 5 pF plates, since the kit's
+cmim stops at 8 pF), a corner near 160 MHz. The reverse bias across the
+junction at 2 mA is 1.22 V at slow_cold (project row photodiode_bias, at
+least 1 V). The largest gain from vcc to the load between 1 MHz and 6 GHz
+(psrr, a stretch row at -10 dB) is -11.05 dB at worst, at slow_hot and
+6 GHz, and -12.37 dB at tt, on the schematic core of attempt 4
+(`signoff sim signoff/onepeak.toml psrr --corner CORNER --schematic`). The
+first psrr run at tt, before the lighter core, gave -10.85 dB at 6 GHz,
+where the review of the drawn core had measured +1.9 dB near 5 GHz with the
+cathode on vcc. At 6 GHz the
+figure is the amplifier's own path from vcc through R_L and the follower,
+which the filter does not touch.
