@@ -82,6 +82,11 @@ xmbleed e2 pref vcc vcc sg13_hv_pmos w=120u l=0.5u ng=6
 * bleed (start-up, and the first Newton steps), and Q1's self-heating runs away.
 xqclamp_top e2 e2 clamp_mid gnd npn13G2 Nx=1
 xqclamp_bottom clamp_mid clamp_mid gnd gnd npn13G2 Nx=1
+* e2 hold, 5 kohm to erep
+* Ties e2 to its replica in the Qrep cascode and carries about 6 uA. Where Q1
+* carries just the bleed, Q2 and the clamp are both nearly off, and ngspice's
+* Newton steps on Q1's self-heating alone swing e2 without settling.
+xrhold e2 erep gnd rppd w=1u l=19.2u
 * Qrep feed, 1.6 mA, half of Q1's current
 xmfeed crep pref vcc vcc sg13_hv_pmos w=160u l=0.5u ng=8
 

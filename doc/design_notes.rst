@@ -180,6 +180,39 @@ that gain to 81 dB (`signoff sim signoff/onepeak.toml opamp --corner tt`,
 with and without it), and every one of the seven converged with no solver
 option beyond the rshunt and reltol of signoff/onepeak.toml.
 
+**Operating points without the solver start.** With the solver start gone,
+since no cell may read a testbench parameter, 15 of the 350 runs of the op,
+user, ac and hd3 testbenches at the five corners lost their operating point,
+and 3 of the 50 crossed runs. The direct Newton iteration fails in every run.
+Its first step starts each HBT at its critical voltage, the bias cell's sinks
+drive their collectors, which reach the supply only through MOS devices that
+are still off, to tens of kilovolts, and a few steps later the node voltages
+are NaN, which is what ngspice's temperature limiting notice reports. Gmin
+stepping then finds the operating point in most runs. In five of the six
+failing runs traced it stalled where Q1 carries just the bleed, so that Q2
+and the clamp are both nearly off and only Q1's self-heating holds e2. There
+e2 alternated between two values 15 mV apart, closing by 2 % a step, until
+gmin stepping gave up. ngspice converges the VBIC's self-heating only
+linearly. With one unit's Vbe and Vce held, its temperature error shrank by a
+factor of 0.48 a step at a thermal loop gain G of 0.32, and 0.30 at G = 0.18.
+That is 2G/(1+G), as if the temperature derivative of the dissipated power
+entered with the wrong sign.
+
+A 5 kohm rppd from e2 to erep, the Qrep cascode's emitter about 30 mV below e2
+at every corner, now holds e2 in every state and carries about 6 uA. With it
+all 350 runs, all 50 crossed runs and 265 more op, user and ac runs on another
+draw (`--seed 2`) converged. A copy with both of the resistor's ends on erep,
+which keeps the same mismatch draws, still lost 13 of the 350 and 10 of the
+265. Against the same draws the resistor costs 1.7 to 5.5 uA of sink current
+at slow_cold (0.2222 mA at least) and 0.03 mW at tt, and it moves HD3 at
+slow_hot by -0.06 to +0.14 dB (-46.77 dBc at worst) and noise at fast_hot by
+-0.01 pA/rtHz. With 2.5 kohm the start-up testbench stopped at slow_hot and
+fast_hot with 2 mA, on a timestep too small where Q1 leaves saturation during
+the supply ramp. Constant .nodeset values did not hold across corners. With
+all 64 nets of onepeak_open at their tt values the direct iteration converged
+at tt and in 3 of 16 user samples at slow_cold, but nowhere else, because its
+first step heats every HBT by 200 to 580 K.
+
 **Input capacitance.** `make cin_sweep` records the upper -3 dB frequency at
 slow_hot and 2 mA with capacitance added at in. Each 25 fF costs about
 0.5 GHz:
