@@ -86,7 +86,9 @@ xqclamp_bottom clamp_mid clamp_mid gnd gnd npn13G2 Nx=1
 * Ties e2 to its replica in the Qrep cascode and carries about 6 uA. Where Q1
 * carries just the bleed, Q2 and the clamp are both nearly off, and ngspice's
 * Newton steps on Q1's self-heating alone swing e2 without settling.
-xrhold e2 erep gnd rppd w=1u l=19.2u
+* Drawn as two halves in series, folded beside the ring.
+xrhold_a e2 hold_mid gnd rppd w=1u l=9.6u
+xrhold_b hold_mid erep gnd rppd w=1u l=9.6u
 * Qrep feed, 1.6 mA, half of Q1's current
 xmfeed crep pref vcc vcc sg13_hv_pmos w=160u l=0.5u ng=8
 

@@ -38,6 +38,7 @@ R_HELP_C = (1.0, 19.0)
 R_HELP_E = (1.0, 34.4)
 R_CTL = (1.0, 15.0)
 R_PULL = (0.5, 17.0)
+R_HOLD = (1.0, 9.6)  # e2 hold, in two halves
 C_SINK = 36.5
 C_CAS = 25.0
 PMOS_L = 0.5
@@ -400,6 +401,22 @@ base_end, ctl_end = sorted(pins(ctl_res, trans), key=lambda b: b.bottom)
 cuts("m1", base_end.left, base_end.bottom, base_end.right, base_end.top)
 g0.reach["sink_base"].append(x_trunk)
 label("ctl", x_trunk, ctl_end.center().y)
+
+# e2 hold above the ctl resistor, its halves side by side and joined at the top
+# A straight 19.2 um device finds no room beside the ring. Folded, both its ends reach the e2 gap.
+hold = rppd(*R_HOLD)
+far_ends = []
+for k, net in enumerate(("e2", "erep")):
+    x = x_trunk - 0.5 + 2.0 * k
+    trans = db.DTrans(x, g2.y[net] + 0.28)
+    place(hold, trans)
+    bus_end, far_end = sorted(pins(hold, trans), key=lambda b: b.bottom)
+    cuts("m1", bus_end.left, bus_end.bottom, bus_end.right, bus_end.top)
+    g2.reach[net].append(x + 0.5)
+    far_ends.append(far_end)
+low, high = far_ends
+box("m1", low.left, low.bottom, low.right, high.top)
+box("m1", low.left, high.bottom, high.right, high.top)
 
 # MIM capacitors, bottom plates (Metal5) on gnd
 x_cap = x_trunk + 3.0
