@@ -7,7 +7,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/onepeak.toml
 CORE_CONFIG := signoff/onepeak_core.toml
 PYTHON_EXE ?= /opt/eda/bin/python3
-WHOLE_BENCHES := function ac noise hd3 ipd power op sparam tia_loop dc_loop startup jopt
+WHOLE_BENCHES := function ac noise hd3 ipd power op sparam tia_loop dc_loop startup psrr user jopt
 
 .PHONY: all setup test pytest signoff pending clean
 
@@ -45,6 +45,16 @@ clean:
 cin_sweep: setup layout
 	signoff sim $(CONFIG) ac --corner slow_hot --samples 0 --at cin_extra=0,25e-15,50e-15 | tee build/cin_sweep.log
 	signoff sim $(CONFIG) ac --corner slow_hot --samples 0 --at cin_extra=0,25e-15,50e-15 --schematic | tee -a build/cin_sweep.log
+
+# HD3 over mismatch on the schematic core at every corner, beside the signoff run's extracted core
+.PHONY: hd3_schematic
+hd3_schematic: setup
+	@rm -f build/hd3_schematic.log; \
+	for corner in tt slow_cold slow_hot fast_cold fast_hot; do \
+	  signoff sim $(CONFIG) hd3 --corner $$corner --schematic --out build/signoff/hd3_schematic \
+	    2>&1 | grep -E '^row (hd3|hd3_mismatch|hd3_margin|q1_swing)|failed' | tee -a build/hd3_schematic.log; \
+	done; \
+	! grep -qE 'failed|missed|not measured' build/hd3_schematic.log
 
 # datasheet plots in doc/, from the extracted core at the corners that each shows
 .PHONY: plots
