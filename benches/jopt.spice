@@ -27,22 +27,22 @@ xrpull vcc sweep_in 0 rppd w=0.5u l=17u
 * sink as drawn, for its capacitance at the input
 * Its noise is in every point's total, but it does not move with Q1's density.
 xqsink1 sweep_in sink_base sink_emitter1 0 npn13G2 Nx=1
-xrsink1 sink_emitter1 0 0 rppd w=1u l=2.8u
+xrsink1 sink_emitter1 0 0 rppd w=1u l=2.65u
 xqsink2 sweep_in sink_base sink_emitter2 0 npn13G2 Nx=1
-xrsink2 sink_emitter2 0 0 rppd w=1u l=2.8u
+xrsink2 sink_emitter2 0 0 rppd w=1u l=2.65u
 xqsink3 sweep_in sink_base sink_emitter3 0 npn13G2 Nx=1
-xrsink3 sink_emitter3 0 0 rppd w=1u l=2.8u
+xrsink3 sink_emitter3 0 0 rppd w=1u l=2.65u
 xqsink4 sweep_in sink_base sink_emitter4 0 npn13G2 Nx=1
-xrsink4 sink_emitter4 0 0 rppd w=1u l=2.8u
+xrsink4 sink_emitter4 0 0 rppd w=1u l=2.65u
 xqsink5 sweep_in sink_base sink_emitter5 0 npn13G2 Nx=1
-xrsink5 sink_emitter5 0 0 rppd w=1u l=2.8u
+xrsink5 sink_emitter5 0 0 rppd w=1u l=2.65u
 xqsink6 sweep_in sink_base sink_emitter6 0 npn13G2 Nx=1
-xrsink6 sink_emitter6 0 0 rppd w=1u l=2.8u
+xrsink6 sink_emitter6 0 0 rppd w=1u l=2.65u
 xqsink7 sweep_in sink_base sink_emitter7 0 npn13G2 Nx=1
-xrsink7 sink_emitter7 0 0 rppd w=1u l=2.8u
+xrsink7 sink_emitter7 0 0 rppd w=1u l=2.65u
 xqsink8 sweep_in sink_base sink_emitter8 0 npn13G2 Nx=1
-xrsink8 sink_emitter8 0 0 rppd w=1u l=2.8u
-xrctl sweep_ctl sink_base 0 rppd w=1u l=15u
+xrsink8 sink_emitter8 0 0 rppd w=1u l=2.65u
+xrctl sweep_ctl sink_base 0 rppd w=0.5u l=11.25u
 xcsink sink_base 0 cap_cmim w=36.5u l=36.5u
 vctl sweep_ctl 0 {vsink_base}
 

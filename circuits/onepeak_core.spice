@@ -110,33 +110,37 @@ xqhelp chelp crep rep gnd npn13G2 Nx=1
 xrhelp_c vcc chelp gnd rppd w=1u l=19u
 xrhelp_e rep gnd gnd rppd w=1u l=34.4u
 
-* cancellation sink, 8 units of npn13G2 Nx=1 over rppd w=1u l=2.8u (800 ohm)
-* 0.4 mA a unit at 2 mA photocurrent keeps the internal Vce above 0.4 V. One
-* Nx=2 device ran at 27 mA/um2 with 0.25 V inside at 2.625 V and 85 C.
+* cancellation sink, 8 units of npn13G2 Nx=1 over rppd w=1u l=2.65u (750 ohm)
+* About 0.45 mA a unit at 2 mA photocurrent, 2.625 V and 85 C keeps the internal
+* Vce above 0.4 V, also where the MOS and HBT corners cross. One Nx=2 device ran
+* at 27 mA/um2 with 0.25 V inside. With 800 ohm and the pull-up below, the
+* crossed corners left 0.398 V.
 xqsink1 in sink_base sink_emitter1 gnd npn13G2 Nx=1
-xrsink1 sink_emitter1 gnd gnd rppd w=1u l=2.8u
+xrsink1 sink_emitter1 gnd gnd rppd w=1u l=2.65u
 xqsink2 in sink_base sink_emitter2 gnd npn13G2 Nx=1
-xrsink2 sink_emitter2 gnd gnd rppd w=1u l=2.8u
+xrsink2 sink_emitter2 gnd gnd rppd w=1u l=2.65u
 xqsink3 in sink_base sink_emitter3 gnd npn13G2 Nx=1
-xrsink3 sink_emitter3 gnd gnd rppd w=1u l=2.8u
+xrsink3 sink_emitter3 gnd gnd rppd w=1u l=2.65u
 xqsink4 in sink_base sink_emitter4 gnd npn13G2 Nx=1
-xrsink4 sink_emitter4 gnd gnd rppd w=1u l=2.8u
+xrsink4 sink_emitter4 gnd gnd rppd w=1u l=2.65u
 xqsink5 in sink_base sink_emitter5 gnd npn13G2 Nx=1
-xrsink5 sink_emitter5 gnd gnd rppd w=1u l=2.8u
+xrsink5 sink_emitter5 gnd gnd rppd w=1u l=2.65u
 xqsink6 in sink_base sink_emitter6 gnd npn13G2 Nx=1
-xrsink6 sink_emitter6 gnd gnd rppd w=1u l=2.8u
+xrsink6 sink_emitter6 gnd gnd rppd w=1u l=2.65u
 xqsink7 in sink_base sink_emitter7 gnd npn13G2 Nx=1
-xrsink7 sink_emitter7 gnd gnd rppd w=1u l=2.8u
+xrsink7 sink_emitter7 gnd gnd rppd w=1u l=2.65u
 xqsink8 in sink_base sink_emitter8 gnd npn13G2 Nx=1
-xrsink8 sink_emitter8 gnd gnd rppd w=1u l=2.8u
-* ctl series rppd and base decoupling, 4 kohm and 2 pF, pole near 20 MHz
+xrsink8 sink_emitter8 gnd gnd rppd w=1u l=2.65u
+* ctl series rppd and base decoupling, 6 kohm and 2 pF, pole near 13 MHz
 * The pole sits far above the cancellation loop's crossover and takes the op-amp's
-* and bias cell's noise off the band's low end. At 2 kohm the noise at fast_hot
-* was 0.45 pA/rtHz higher.
-xrctl ctl sink_base gnd rppd w=1u l=15u
+* and bias cell's noise off the band's low end, which pays for the sink's lower
+* degeneration. Each step down in the pole raises the loop's peaking near 3 MHz
+* at fast_hot: 1.04 and 1.11 dB for 2 and 4 kohm with 800 ohm sink units, 1.15
+* and 1.20 dB for 6 and 8 kohm with 750 ohm.
+xrctl ctl sink_base gnd rppd w=0.5u l=11.25u
 xcsink sink_base gnd cap_cmim w=36.5u l=36.5u
 
-* pull-up into in, 9 kohm, 0.19 mA at tt
+* pull-up into in, 8.8 kohm, 0.19 mA at tt
 * The sink carries it beside R_F's current, which keeps the sink's standing
 * current at slow_cold under mismatch with the larger R_L.
 xrpull vcc in gnd rppd w=0.5u l=17u

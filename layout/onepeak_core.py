@@ -29,14 +29,14 @@ CLAMP_COLUMN = len(ARRAY[0])  # e2 clamp, past the array's right dummy
 FOLLOWERS = 8
 SINKS = 8
 R_TAIL = (1.0, 1.6)
-R_SINK = (1.0, 2.8)
+R_SINK = (1.0, 2.65)
 R_L = (6.0, 3.89)
 R_F = (2.0, 4.8)
 C_F = 2.5
 R_BT = (6.0, 0.89)
 R_HELP_C = (1.0, 19.0)
 R_HELP_E = (1.0, 34.4)
-R_CTL = (1.0, 15.0)
+R_CTL = (0.5, 11.25)
 R_PULL = (0.5, 17.0)
 R_HOLD = (1.0, 9.6)  # e2 hold, in two halves
 C_SINK = 36.5
@@ -399,8 +399,8 @@ trans = db.DTrans(x_trunk - 0.5, g0.y["sink_base"] + 0.28)
 place(ctl_res, trans)
 base_end, ctl_end = sorted(pins(ctl_res, trans), key=lambda b: b.bottom)
 cuts("m1", base_end.left, base_end.bottom, base_end.right, base_end.top)
-g0.reach["sink_base"].append(x_trunk)
-label("ctl", x_trunk, ctl_end.center().y)
+g0.reach["sink_base"].append(base_end.center().x)
+label("ctl", ctl_end.center().x, ctl_end.center().y)
 
 # e2 hold above the ctl resistor, its halves side by side and joined at the top
 # A straight 19.2 um device finds no room beside the ring. Folded, both its ends reach the e2 gap.
