@@ -16,7 +16,9 @@ set num_threads=1
 
 option gear
 save in xdut.xopen.rep
-tran 2n 40u 0 5n
+* Steps of 2 ns at most: with 5 ns a cascode unit stopped the transient on a timestep
+* too small during the ramp, at slow_hot and 2 mA with the op-amp's inputs swapped.
+tran 2n 40u 0 2n
 let final = v(in)[length(v(in)) - 1]
 let outside = abs(v(in) - final) gt 2e-3
 let last_outside = vecmax(outside * time)

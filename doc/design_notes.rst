@@ -378,19 +378,24 @@ and hot at 2.375 V, slow transistors with fast passives and the reverse at
 both temperatures, MOS against HBT both ways, and the two MOS skews. The
 locked corners stay as they are.
 
-Every block worked at every crossing, and every row that the op and ac
-testbenches carry was met. The tightest figures were the sink's internal Vce
-at 2 mA, 2.625 V and 85 C, 0.410 V with slow MOS and fast HBTs and 0.411 V
-with fast transistors and slow passives. The loop testbenches were not run
-at the crossings; the op-amp testbench's loop margin stayed at 84 to 85
-degrees and its offset under 0.8 mV.
+With the first drawn core every block worked at every crossing, but the op
+testbench at its sink_vce condition (2 mA, 2.625 V, 85 C) with ss MOS, wcs
+HBTs and bcs passives lost its operating point, because the solver start then
+in the top level was fitted over the locked corners only.
 
-One case failed: the op testbench at its sink_vce condition (2 mA, 2.625 V,
-85 C) with ss MOS, wcs HBTs and bcs passives lost its operating point, in
-both crossed corners that reach it. Without the solver start the same deck
-converges in 4 s, with the sink's internal Vce at 0.449 V. The start is
-fitted over the locked corners, where the resistors follow the HBTs, and
-the crossing puts it off. It stays in signoff/pending (crossed_start).
+With the lighter core, no solver start and the e2 hold, every operating point
+was found at every crossing, and every row that the op and ac testbenches
+carry was met (`make crossed`, 70 rows). The first run of the lighter core,
+with 800 ohm sink units and the pull-up, missed sink_vce at three crossings:
+0.399 V with fast transistors and slow passives at both temperatures and
+0.398 V with slow MOS and fast HBTs, because the pull-up adds to the sink's
+current at 85 C. With 750 ohm units the least is 0.415 V (slow MOS and fast
+HBTs). The other tightest figures: transimpedance at 1 GHz 48.49 dBohm (slow
+transistors with fast passives, hot), peaking 1.17 dB (the same, cold),
+largest HBT Vce 1.413 V (the fs skew, hot), reverse bias across the
+photodiode 1.22 V (the sf skew, cold). The loop testbenches were not run at
+the crossings; the op-amp testbench's loop margin stayed at 84.3 to 85.1
+degrees and its offset at 0.45 to 0.78 mV.
 
 Model
 -----
