@@ -213,6 +213,16 @@ all 64 nets of onepeak_open at their tt values the direct iteration converged
 at tt and in 3 of 16 user samples at slow_cold, but nowhere else, because its
 first step heats every HBT by 200 to 580 K.
 
+Those runs were of the first lighter core; the kept one (A lighter core,
+attempt 6) draws the hold as two 9.6 um halves in series. In its `make
+signoff` run every operating point of every testbench at the five corners,
+with all 16 samples where a row has them, was found, and so was every one of
+`make crossed`. The start-up testbench then stopped once, at slow_hot with
+2 mA in the copy with the op-amp's inputs swapped that the planted fault
+makes, on a timestep too small in a cascode unit during the supply ramp; it
+now takes steps of 2 ns at most instead of 5 ns, and the fault is caught at
+every corner.
+
 **Input capacitance.** `make cin_sweep` records the upper -3 dB frequency at
 slow_hot and 2 mA with capacitance added at in. Each 25 fF costs about
 0.5 GHz:
@@ -504,6 +514,15 @@ fundamental with the second harmonic coming back around the loop, and the
 row is left unmet with its best figure. The IM3 and SFDR that the model
 prints are optimistic by about as much.
 
+With the lighter core (A lighter core, attempt 6; the README's `make signoff`
+run) the model's HD3 reads 1.27 dB under the transistors' at tt, 1.85 at
+slow_cold, 2.06 at slow_hot, 0.76 at fast_cold and 0.68 at fast_hot, so the
+row is met at three corners and still missed at two. The model's
+transimpedance at 1 GHz now reads 0.15 to 0.16 dB above the transistors' at
+every corner, where the first drawn core gave 0.02 to 0.03 dB
+(model_agreement, at most 0.5 dB); which change of the lighter core moved it
+was not traced.
+
 **Planted fault.** tests/faults/bias_pref_resistor_from_reference.patch
 draws the pref sink's degeneration rppd at the reference mirror's size
 (l = 21 um for 11.15 um), which cuts pref and with it Q1's current. The row
@@ -638,7 +657,7 @@ list, so the two views' samples are different dice.
      - 16.65
      - 8.96
      -
-   * - 5. as 4, bleed 1.2 mA, 9 kohm pull-up (kept)
+   * - 5. as 4, bleed 1.2 mA, 9 kohm pull-up
      - extracted
      - 28.52
      - -48.34
@@ -649,6 +668,20 @@ list, so the two views' samples are different dice.
      - schematic
      -
      - -50.87
+     -
+     -
+     -
+   * - 6. as 5, e2 hold, sink units 750 ohm, ctl resistor 6 kohm (kept)
+     - extracted
+     - 28.54
+     - -49.37
+     - 16.69
+     - 8.89
+     - 0.300
+   * - 6.
+     - schematic
+     -
+     - SCHEMATIC_HD3
      -
      -
      -
@@ -682,22 +715,24 @@ to 1.11 dB. The noise contributors at fast_hot for attempt 1 (extracted,
 `noise_contributors`): sink rppd 11.3, sink HBTs 6.7, R_F 5.9, op-amp 5.5,
 Q1 3.8, ctl 3.0 and bias cell 2.3 pA/rtHz.
 
-HD3 of attempt 5 over the 16 mismatch samples at every corner, extracted
-(fast_cold is the worst of the samples that converged):
+Attempt 6 is the kept design, and its extracted figures are from the
+`make signoff` run of the README. It adds the e2 hold (see Operating points
+without the solver start) and, for the sink's internal Vce where the MOS and
+HBT corners cross (see Crossed corners), sink units of 750 ohm instead of
+800 ohm, whose extra noise the 6 kohm ctl resistor pays for. HD3 over the 16
+mismatch samples at every corner, worst sample (project rows hd3_mismatch
+and hd3_margin; the schematic from `make hd3_schematic`):
 
 .. list-table::
    :header-rows: 1
 
-   * - tt
+   * - view
+     - tt
      - slow_cold
      - slow_hot
      - fast_cold
      - fast_hot
-   * - -51.03
-     - -51.30
-     - -48.34
-     - -54.14 (11 of 16)
-     - -51.19
+HD3_CORNER_ROWS
 
 Photodiode bias filter
 ----------------------
@@ -706,12 +741,11 @@ With the photodiode's cathode on vcc, the junction's 150 fF coupled the
 supply straight into in. onepeak_photodiode_filter feeds the cathode through
 a 100 ohm rppd with 10 pF of cmim to gnd (two 5 pF plates, since the kit's
 cmim stops at 8 pF), a corner near 160 MHz. The reverse bias across the
-junction at 2 mA is 1.22 V at slow_cold (project row photodiode_bias, at
+junction at 2 mA is 1.218 V at slow_cold (project row photodiode_bias, at
 least 1 V). The largest gain from vcc to the load between 1 MHz and 6 GHz
-(psrr, a stretch row at -10 dB) is -11.05 dB at worst, at slow_hot and
-6 GHz, and -12.37 dB at tt, on the schematic core of attempt 4
-(`signoff sim signoff/onepeak.toml psrr --corner CORNER --schematic`). The
-first psrr run at tt, before the lighter core, gave -10.85 dB at 6 GHz,
+(psrr, a stretch row at -10 dB) is -10.81 dB at worst, at slow_hot with
+2 mA and at 6 GHz, and -12.03 dB at tt, on the extracted core (the README's
+`make signoff` run). The first psrr run at tt, before the lighter core, gave -10.85 dB at 6 GHz,
 where the review of the drawn core had measured +1.9 dB near 5 GHz with the
 cathode on vcc. At 6 GHz the
 figure is the amplifier's own path from vcc through R_L and the follower,
