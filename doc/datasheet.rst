@@ -4,33 +4,42 @@ onepeak datasheet
 onepeak is the receive front end of an analog RF-over-fiber remote radio chip
 on IHP SG13G2. It takes the current of a photodiode and drives a
 back-terminated, AC-coupled 50 ohm load with 49 dBohm of transimpedance, flat
-to beyond 9 GHz, from one 2.5 V supply. It is a single-ended, inductor-less
-shunt-feedback TIA whose input HBT runs at its minimum-noise current density,
-held there by a cancellation loop that also removes the DC photocurrent.
+to beyond 8.8 GHz at every corner, from one 2.5 V supply at 28.5 mW (tt). It
+is a single-ended, inductor-less shunt-feedback TIA whose input HBT runs at
+its minimum-noise current density, held there by a cancellation loop that
+also removes the DC photocurrent. A supply filter on chip feeds the
+photodiode's cathode.
 
 .. code-block:: text
 
     vcc ───┬────────────────┬──────────────────┬──────────────────┐
-           R_L 170 ohm      │                  │                  │
+           R_L 180 ohm      │                  │                  │
            ├── c2 ───────── Q3 (follower,      PMOS mirror        onepeak_bias ◄── iref (100 uA)
-           │                │   16 units)      from pref           pref, cas, bias_ef, iop
-    cas ── Q2 (2 units)     ├── follower ═ fb ─┬─ R_BT 50 ohm ─ out ─┤├─ 50 ohm
-           │                tail (16 units)    │
-           e2 ◄── bleed 1.4 mA, e2 clamp       │
-           │                                   │
+           │                │   8 units)       from pref           pref, cas, bias_ef, iop
+    cas ── Q2 (4 units)     ├── follower ═ fb ─┬─ R_BT 50 ohm ─ out ─┤├─ 50 ohm
+           │                tail (8 units)     │
+           e2 ◄── bleed 1.2 mA, e2 clamp,      │
+           │      5 kohm hold to erep          │
      in ── Q1 (8 units) ◄── R_F 660 ohm ∥ C_F 10 fF
+     ├── pull-up 8.8 kohm from vcc
+     ├── sink (8 units, 750 ohm each) ◄─ 6 kohm ◄─ ctl ◄─ op-amp ◄─ low-pass(in), low-pass(rep)
+     photodiode                                                    Qrep (4 units, 2-unit cascode) ─ rep
      │
-     ├── sink (8 units, 800 ohm each) ◄─ ctl ◄─ op-amp ◄─ low-pass(in), low-pass(rep)
-     photodiode                                           Qrep (8 units, 4-unit cascode) ─ rep
+     vpd ◄── onepeak_photodiode_filter (100 ohm from vcc, 10 pF to gnd)
 
 The photocurrent enters Q1's base. Q1 with its cascode Q2 and R_L makes the
 gain, the follower Q3 drives both R_F back to the input and R_BT to the
 output pin, and the 50 ohm load sits behind an off-chip coupling capacitor.
-Qrep, a copy of Q1 fed Q1's current, sets the base voltage that the
-cancellation loop holds Q1 to, so the sink takes the DC photocurrent and
-whatever R_F carries. onepeak_core (Q1, Q2, R_L, Q3 and its tail, R_F, C_F,
-R_BT, Qrep, the sink and the PMOS mirror) is drawn and extracted; the bias
-cell, the op-amp and the two low-passes are schematics.
+Qrep, four units at Q1's density fed half of Q1's current (1.6 mA), sets the
+base voltage that the cancellation loop holds Q1 to, so the sink takes the
+DC photocurrent, the pull-up's current and whatever R_F carries. The bleed
+feeds 1.2 mA of Q1's 3.2 mA into e2, which leaves 2.0 mA for Q2 and R_L. A
+5 kohm hold ties e2 to erep, its replica in Qrep's cascode. The photodiode's
+cathode sits on vpd, which onepeak_photodiode_filter feeds from vcc through
+100 ohm with 10 pF to gnd, a corner near 160 MHz. onepeak_core (Q1, Q2, R_L,
+Q3 and its tail, R_F, C_F, R_BT, the pull-up, Qrep, the sink and the PMOS
+mirror) is drawn and extracted. The bias cell, the op-amp, the two
+low-passes and the photodiode filter are schematics.
 
 Pins
 ----
@@ -54,19 +63,27 @@ Pins
    * - in
      - input
      - V(in) = Vbe of Qrep at Q1's density: 0.835 V at tt, 27 C
-     - 0.775 V (fast_hot) to 0.898 V (slow_cold); photocurrent 0 to 2 mA DC
+     - 0.775 V (fast_hot) to 0.898 V (slow_cold), with 0 to 2 mA of DC
+       photocurrent
    * - out
      - output
-     - 1.338 V at tt, 27 C, no mismatch
-     - 1.139 V (slow_cold) to 1.539 V (fast_hot); AC-coupled into 50 ohm
+     - 1.279 V at tt, 27 C, no mismatch
+     - 1.079 V (slow_cold) to 1.482 V (fast_hot), AC-coupled into 50 ohm
    * - iref
      - input
      - 1.066 V at tt, 27 C
-     - 0.973 V (fast_hot) to 1.162 V (slow_cold); 100 uA sunk from vcc
+     - 0.973 V (fast_hot) to 1.162 V (slow_cold), 100 uA sunk from vcc
+   * - vpd
+     - output
+     - vcc through 100 ohm: 2.5 V at tt with no photocurrent, 2.299 V at 2 mA
+     - 2.154 V (slow_hot, 2 mA) to 2.625 V (fast corners, no photocurrent),
+       for the photodiode's cathode alone
 
-The DC levels are from `signoff sim signoff/onepeak.toml op` at each named
-corner, at that corner's supply and temperature with no photocurrent and no
-mismatch, extracted core.
+The DC levels with no photocurrent are from `signoff sim
+signoff/onepeak.toml op --corner CORNER --samples 0 --at ipd=0` at each
+named corner, at that corner's supply and temperature with no mismatch,
+extracted core. vpd at 2 mA is from the op testbench's photodiode_bias runs
+of the reference run (see Results), same view.
 
 Operating conditions
 --------------------
@@ -86,7 +103,7 @@ Operating conditions
      -
    * - photodiode
      - 150 fF junction, 20 ohm series
-     - cathode at vcc, anode at in
+     - cathode on vpd, anode at in
    * - DC photocurrent
      - 0 to 2 mA
      - removed by the cancellation loop
@@ -97,7 +114,7 @@ Operating conditions
      - 100 uA into iref
      - a source of 200 kohm or more
    * - process corners
-     - tt; ss with wcs passives and HBTs; ff with bcs
+     - tt, ss with wcs passives and HBTs, and ff with bcs
      - ss at 2.375 V, ff at 2.625 V, each at -40 and 85 C
 
 There is no trim. The output offset below is untrimmed.
@@ -105,16 +122,17 @@ There is no trim. The output offset below is untrimmed.
 Results
 -------
 
-The figures are from one `make signoff` run on the design committed with this
-datasheet (`signoff run` on signoff/onepeak_core.toml, then on
-signoff/onepeak.toml), read from its spec/values.csv and run logs. Every
-transistor figure is from the whole circuit with onepeak_core extracted by
-Magic (capacitance only) and the other three blocks as schematics. signoff's
-own table labels these rows "on the schematic" (signoff/pending, view_label).
-"Model" marks a figure of the behavioural model, fitted at the same corner
-from block testbenches on the same extracted core. Worst is the worst of the
-five corners, and tt is the worse of 0 and 2 mA of photocurrent where the row
-asks for both.
+The figures are from one `make signoff` run on commit 3d8f4a7, the design
+that this datasheet describes (`signoff run` on signoff/onepeak_core.toml,
+then on signoff/onepeak.toml), read from its spec/values.csv and run logs.
+This is the reference run that the sections below name. Every transistor
+figure is from the whole circuit with onepeak_core extracted by Magic
+(capacitance only) and the other four cells as schematics. signoff's table
+labels these rows "on the schematic", a fault of the tool that the project's
+pending list records as view_label. "Model" marks a figure of the behavioural
+model, fitted at the same corner from block testbenches on the same
+extracted core. Worst is the worst of the five corners, and tt is the worse
+of 0 and 2 mA of photocurrent where the row asks for both.
 
 .. list-table::
    :header-rows: 1
@@ -128,110 +146,110 @@ asks for both.
      - view
    * - transimpedance in a transient, 1 GHz, 100 uA over 1 mA
      - >= 46
-     - 49.49
-     - 48.96 (fast_hot)
+     - 49.30
+     - 48.76 (fast_hot)
      - dBohm
      - extracted
    * - transimpedance at 1 GHz into 50 ohm, .ac
      - >= 46
-     - 49.49
-     - 48.96 (fast_hot, 2 mA)
+     - 49.30
+     - 48.76 (fast_hot, 2 mA)
      - dBohm
      - extracted
    * - upper -3 dB frequency
      - >= 6
-     - 11.25
-     - 9.22 (slow_hot, 2 mA)
+     - 10.82
+     - 8.89 (slow_hot, 2 mA)
      - GHz
      - extracted
    * - peaking, 1 MHz to 50 GHz
      - <= 1.5
-     - 0.74
-     - 0.85 (fast_hot, 2 mA)
+     - 1.03
+     - 1.15 (fast_hot, 2 mA)
      - dB
      - extracted
    * - lower -3 dB frequency
      - <= 20
-     - 0.56
-     - 0.67 (fast_cold, 2 mA)
+     - 0.54
+     - 0.66 (fast_cold, 2 mA)
      - MHz
      - extracted
    * - average input noise, 20 MHz to 6 GHz, no photocurrent
      - <= 25 (18 stretch)
-     - 13.97
-     - 16.59 (fast_hot)
+     - 14.18
+     - 16.68 (fast_hot)
      - pA/rtHz
      - extracted
    * - HD3, 300 uA at 1 GHz over 1 mA
      - <= -40
-     - -52.26
-     - -50.04 (slow_hot)
+     - -54.31
+     - -51.56 (slow_hot)
      - dBc
      - extracted
    * - transimpedance change, 0 to 2 mA
      - <= 1
-     - 0.007
+     - 0.006
      - 0.011 (slow_hot)
      - dB
      - extracted
    * - supply power, no photocurrent
      - <= 60
-     - 44.66
+     - 28.54
      - tt only
      - mW
      - extracted
    * - largest HBT Vce, 2.625 V, 85 C
      - <= 1.6
-     - 1.374
-     - 1.405 (fast_hot, 2 mA)
+     - 1.390
+     - 1.412 (fast process, 0 and 2 mA)
      - V
      - extracted
    * - .ac against S-parameters converted to the photodiode
      - <= 0.3
-     - 0.006
-     - 0.010 (slow_hot)
+     - 0.065
+     - 0.072 (fast_hot)
      - dB
      - extracted
    * - model against transistors, transimpedance at 1 GHz
      - <= 0.5
-     - 0.022
-     - 0.028 (slow_hot)
+     - 0.154
+     - 0.161 (fast_cold)
      - dB
      - model, extracted
    * - shunt loop phase margin
      - >= 45
-     - 74.6
-     - 72.7 (slow_cold, 0 mA)
+     - 82.6
+     - 81.3 (slow_cold, 0 mA)
      - deg
      - extracted
    * - cancellation loop phase margin
      - >= 60
-     - 84.8
-     - 84.0 (fast_hot, 2 mA)
+     - 83.9
+     - 82.8 (fast_cold, 2 mA)
      - deg
      - extracted
    * - start-up settling after a 1 us supply ramp
      - <= 20
-     - 1.47
-     - 1.74 (slow_hot, 0 mA)
+     - 1.43
+     - 1.81 (slow_hot, 0 mA)
      - us
      - extracted
    * - transimpedance at 1 GHz, 16 mismatch samples
      - >= 46
-     - 49.40 (least)
+     - 49.15 (least)
      - tt only
      - dBohm
      - extracted
    * - IM3, 150 uA tones at 2.40 and 2.41 GHz over 1 mA (stretch)
      - <= -45
-     - -58.69
-     - -56.82 (slow_hot)
+     - -59.78
+     - -57.93 (slow_hot)
      - dBc
      - model
    * - transimpedance of the core alone at 1 GHz (onepeak_core.toml)
      - >= 46
-     - 49.51
-     - 48.97 (fast_hot, 2 mA)
+     - 49.32
+     - 48.77 (fast_hot, 2 mA)
      - dBohm
      - extracted
 
@@ -248,27 +266,31 @@ samples at each of the five corners where the row has samples:
      - view
    * - bias density against j_opt (jopt_density, tt)
      - +-15 %
-     - -10.1 %
+     - -9.8 %
      - extracted
    * - HD3 over mismatch (hd3_mismatch)
      - <= -40 dBc
-     - -46.94 dBc (slow_hot)
+     - -49.37 dBc (slow_hot)
+     - extracted
+   * - HD3 over mismatch, 6 dB inside the specification (hd3_margin)
+     - <= -46 dBc
+     - -49.37 dBc (slow_hot)
      - extracted
    * - Q1's swing under the HD3 tone (q1_swing)
      - <= 50 %
-     - 40.1 % (slow_cold)
+     - 38.4 % (slow_cold)
      - extracted
    * - standing sink current, no photocurrent (sink_mismatch)
      - >= 0.2 mA
-     - 0.221 mA (slow_cold)
+     - 0.300 mA (slow_cold)
      - extracted
    * - transimpedance at 1 GHz over mismatch (zt_mismatch_corners)
      - >= 46 dBohm
-     - 48.87 dBohm (fast_hot)
+     - 48.60 dBohm (fast_hot)
      - extracted
    * - peaking over mismatch (peaking_mismatch)
      - <= 1.5 dB
-     - 0.77 dB (fast_hot)
+     - 1.07 dB (fast_hot)
      - extracted
    * - V(in) - V(rep) after start-up, 0 and 2 mA (startup_bias)
      - +-5 mV
@@ -276,28 +298,47 @@ samples at each of the five corners where the row has samples:
      - extracted
    * - least internal Vce of a sink unit, 2 mA, 2.625 V, 85 C (sink_vce)
      - >= 0.4 V
-     - 0.428 V (slow process)
+     - 0.431 V (tt process)
      - extracted
    * - base current of Qrep's cascode over its current (qrep_cascode)
      - <= 1 %
      - 0.38 % (slow_hot)
      - extracted
+   * - transimpedance at 1 GHz in a deck with only the supply, the
+       reference, the photodiode at 1 mA and the load (user_deck)
+     - >= 46 dBohm
+     - 48.60 dBohm (fast_hot)
+     - extracted
+   * - reverse bias across the photodiode's junction at 2 mA
+       (photodiode_bias)
+     - >= 1 V
+     - 1.218 V (slow_cold)
+     - extracted
+   * - largest gain from vcc to the load, 1 MHz to 6 GHz, 0 and 2 mA
+       (psrr, stretch)
+     - <= -10 dB
+     - -10.81 dB (slow_hot, 2 mA)
+     - extracted
+   * - supply power, no photocurrent, tt (power_light)
+     - <= 30 mW
+     - 28.54 mW
+     - extracted
    * - model's HD3 less the hd3 testbench's (model_hd3)
      - +-1.5 dB
-     - -3.35 dB (slow_cold), -2.41 dB at tt; unmet, out of reach
+     - -2.06 dB (slow_hot) and -1.27 dB at tt, unmet and out of reach
      - model, extracted
 
-model_hd3 is the one row not met. The model reads 2.1 to 3.4 dB less HD3
-than the transistors at every corner, and its IM3 is optimistic as well (see
-Linearity). Its three recorded attempts are in doc/attempts and the design
-notes (Model).
+model_hd3 is the one row not met. The model reads 0.68 to 2.06 dB less HD3
+than the transistors at every corner, more than the row allows at slow_cold
+(1.85 dB) and slow_hot (2.06 dB), and its IM3 is optimistic as well (see
+Linearity). Its three attempts are recorded in the design notes (Model).
 
 Output offset and levels
 ------------------------
 
 The output's DC level with no photocurrent, over the 16 mismatch samples of
 the op testbench at each corner (the offset row at tt, the sink_mismatch row
-elsewhere), same run:
+elsewhere), reference run:
 
 .. list-table::
    :header-rows: 1
@@ -307,32 +348,35 @@ elsewhere), same run:
      - 3 sigma
      - least and greatest sample
    * - tt
-     - 1335.9 mV
-     - 92.9 mV
-     - 1263 and 1376 mV
+     - 1282.5 mV
+     - 93.6 mV
+     - 1208 and 1327 mV
    * - slow_cold
-     - 1137.1 mV
-     - 97.6 mV
-     - 1061 and 1178 mV
+     - 1083.2 mV
+     - 97.8 mV
+     - 1007 and 1130 mV
    * - slow_hot
-     - 1217.6 mV
-     - 97.3 mV
-     - 1140 and 1260 mV
+     - 1161.0 mV
+     - 100.8 mV
+     - 1081 and 1208 mV
    * - fast_cold
-     - 1446.1 mV
-     - 89.6 mV
-     - 1377 and 1483 mV
+     - 1397.5 mV
+     - 86.9 mV
+     - 1328 and 1440 mV
    * - fast_hot
-     - 1537.6 mV
-     - 87.1 mV
-     - 1469 and 1576 mV
+     - 1484.6 mV
+     - 88.5 mV
+     - 1413 and 1526 mV
 
-signoff's table gives the offset row as 1243.1 to 1428.8 mV, which is the
+signoff's table gives the offset row as 1188.9 to 1376.1 mV, which is the
 tt mean less and plus 3 sigma. The load is AC-coupled, so the offset only
 sets the coupling capacitor's bias.
 
 Linearity
 ---------
+
+HD3 and HD2 of the transistors are from the hd3 testbench's runs, and every
+model figure from the model bench's runs at the same corner, reference run.
 
 .. list-table::
    :header-rows: 1
@@ -345,72 +389,72 @@ Linearity
      - fast_hot
      - view
    * - HD3, 300 uA at 1 GHz over 1 mA (dBc)
-     - -52.26
-     - -52.27
-     - -50.04
-     - -54.94
-     - -52.04
+     - -54.31
+     - -54.77
+     - -51.56
+     - -57.44
+     - -54.33
      - extracted
    * - HD2, same tone (dBc)
-     - -38.06
-     - -39.20
-     - -36.13
-     - -40.54
-     - -37.17
+     - -39.63
+     - -41.01
+     - -37.78
+     - -42.03
+     - -38.70
      - extracted
    * - HD3, same tone (dBc)
-     - -54.67
-     - -55.63
-     - -52.78
-     - -57.21
-     - -54.16
+     - -55.57
+     - -56.62
+     - -53.63
+     - -58.20
+     - -55.01
      - model
    * - HD2, same tone (dBc)
-     - -38.19
-     - -39.69
-     - -36.19
-     - -40.74
-     - -37.20
+     - -38.72
+     - -40.33
+     - -36.68
+     - -41.32
+     - -37.65
      - model
    * - IM3, 150 uA tones at 2.40 and 2.41 GHz (dBc)
-     - -58.69
-     - -59.48
-     - -56.82
-     - -61.20
-     - -58.30
+     - -59.78
+     - -60.74
+     - -57.93
+     - -62.32
+     - -59.29
      - model
    * - IM2, same tones, larger of f2 - f1 and f1 + f2 (dBc)
-     - -31.19
-     - -32.53
-     - -29.31
-     - -33.79
-     - -30.40
+     - -32.17
+     - -33.67
+     - -30.30
+     - -34.77
+     - -31.26
      - model
    * - input IP3, each tone (mA peak)
-     - 4.40
-     - 4.60
-     - 3.95
-     - 5.08
-     - 4.30
+     - 4.68
+     - 4.95
+     - 4.21
+     - 5.42
+     - 4.55
      - model
    * - SFDR in a 20 MHz channel (dB)
-     - 62.2
-     - 63.4
+     - 62.4
+     - 63.7
+     - 61.6
+     - 63.6
      - 61.4
-     - 63.3
-     - 61.2
      - model
    * - SFDR in 1 Hz (dB Hz^2/3)
-     - 110.9
-     - 112.1
+     - 111.1
+     - 112.4
+     - 110.3
+     - 112.2
      - 110.1
-     - 112.0
-     - 109.9
      - model
 
-The circuit is single-ended, so HD2 is the larger harmonic; no row limits
+The circuit is single-ended, so HD2 is the larger harmonic. No row limits
 it. The SFDR takes the model's input noise at 1 mA, at the lower IM3 product
-(2.39 GHz), and leaves out the photocurrent's own shot noise.
+(2.39 GHz), and leaves out the photocurrent's shot noise.
 
 The transistor two-tone run (`make two_tone`, 800 ns to settle, two beats of
 100 ns analysed, extracted core) gives IM3 of -52.86 dBc at tt and
@@ -428,7 +472,13 @@ Frequency response and return loss
 
 .. image:: zt_corners.png
 
-Least return loss from 20 MHz to 6 GHz, S-parameter testbench, same run:
+The peaking that the rows measure comes from the cancellation loop and lies
+between 2.5 and 3.5 MHz in every run of the ac testbench in the reference
+run (1.03 dB at tt and 1.15 dB at fast_hot, both with 2 mA). Above 1 GHz the
+response only falls.
+
+Least return loss from 20 MHz to 6 GHz, S-parameter testbench, reference
+run:
 
 .. list-table::
    :header-rows: 1
@@ -440,23 +490,28 @@ Least return loss from 20 MHz to 6 GHz, S-parameter testbench, same run:
      - fast_cold
      - fast_hot
    * - output (out, 50 ohm)
-     - 29.2 dB
-     - 22.9 dB
-     - 21.8 dB
-     - 35.1 dB
-     - 35.1 dB
+     - 25.3 dB
+     - 20.8 dB
+     - 19.5 dB
+     - 38.4 dB
+     - 34.4 dB
    * - input (in, from 50 ohm)
-     - 26.1 dB
-     - 27.9 dB
-     - 15.8 dB
-     - 17.3 dB
-     - 24.7 dB
+     - 29.1 dB
+     - 29.5 dB
+     - 17.9 dB
+     - 16.7 dB
+     - 27.8 dB
+
+The largest gain from vcc to the load between 1 MHz and 6 GHz, with the
+photodiode's cathode on vpd, is -12.03 dB at tt and -10.81 dB at worst
+(slow_hot, 2 mA), in the psrr testbench's runs of the reference run.
 
 Power
 -----
 
 Supply power with no photocurrent (`signoff sim signoff/onepeak.toml power
---corner C` at each corner; the row's own run gives the tt figure):
+--corner CORNER` at each corner other than tt, extracted core, and the
+reference run at tt):
 
 .. list-table::
    :header-rows: 1
@@ -466,19 +521,24 @@ Supply power with no photocurrent (`signoff sim signoff/onepeak.toml power
      - slow_hot
      - fast_cold
      - fast_hot
-   * - 44.66 mW
-     - 40.75 mW
-     - 40.86 mW
-     - 48.68 mW
-     - 48.66 mW
+   * - 28.54 mW
+     - 25.55 mW
+     - 25.99 mW
+     - 31.26 mW
+     - 31.76 mW
+
+power_light holds the figure at tt to 30 mW. The fast corners draw more than
+that, and no row limits them.
 
 Noise
 -----
 
-The input-referred noise averages 13.97 pA/rtHz at tt and 16.59 pA/rtHz at
-fast_hot over 20 MHz to 6 GHz. The density rises below about 200 MHz, where
-the sink's ctl filter resistor and the sink itself dominate. Contributors at
-tt, rms over the same band, input-referred (`signoff sim
+The input-referred noise averages 14.18 pA/rtHz at tt and 16.68 pA/rtHz at
+fast_hot over 20 MHz to 6 GHz (reference run). At tt the density is least
+near 1 GHz, at 13.2 pA/rtHz. It rises below about 200 MHz, where the
+op-amp's, the bias cell's and the ctl resistor's noise reach the sink's
+base, and slowly towards 6 GHz (14.9 pA/rtHz), where Q1's grows.
+Contributors at tt, rms over the same band, input-referred (`signoff sim
 signoff/onepeak.toml noise_contributors --corner tt`, extracted core, its
 devices grouped by model and nodes):
 
@@ -488,36 +548,39 @@ devices grouped by model and nodes):
    * - contributor
      - pA/rtHz
    * - sink emitter rppd
-     - 9.21
+     - 9.74
    * - sink HBTs
-     - 5.95
+     - 6.30
    * - R_F and C_F
-     - 5.04
-   * - op-amp
-     - 4.00
+     - 5.11
    * - Q1
-     - 3.74
+     - 3.78
+   * - op-amp
+     - 2.42
    * - sink ctl filter
-     - 2.26
+     - 2.28
    * - photodiode series resistance
      - 1.88
-   * - bias cell
-     - 1.63
    * - load
-     - 1.57
+     - 1.63
    * - back termination
-     - 1.55
+     - 1.60
+   * - pull-up into in, with Qrep, the helper, the e2 clamp and the e2 hold
+     - 1.41
    * - low-pass filters
-     - 1.19
+     - 1.21
+   * - bias cell
+     - 1.08
    * - R_L
-     - 0.91
-   * - everything else (PMOS mirror, Q2, follower and tail, Qrep)
-     - 1.03
+     - 0.86
+   * - everything else (PMOS mirror, Q2, follower and tail, photodiode filter)
+     - 0.94
    * - total
-     - 13.97
+     - 14.18
 
-The sink with its ctl filter carries about 64 % of the noise power, Q1 about 7 %. The model's
-a + b f^2 fit of the core testbench's noise averages 13.69 pA/rtHz at tt.
+The sink with its ctl filter carries about 70 % of the noise power, Q1 about
+7 %. The model's a + b f^2 fit of the core testbench's noise averages
+14.20 pA/rtHz at tt.
 
 .. image:: noise_density.png
 
@@ -536,7 +599,8 @@ onepeak.fit`) fits it at each corner from the core testbench at 0 and 1 mA
 alone under a 1 GHz sine at the core's operating point, the op-amp testbench
 with its low-pass, and R_F, C_F, R_BT and the photodiode alone. It then
 runs the whole circuit's ac and hd3 testbenches at the same corner for the
-comparison rows. Parameters at tt and slow_hot, same run:
+comparison rows. Parameters at 1 mA of photocurrent, tt and slow_hot, from
+the model bench's runs of the reference run:
 
 .. list-table::
    :header-rows: 1
@@ -545,36 +609,45 @@ comparison rows. Parameters at tt and slow_hot, same run:
      - tt
      - slow_hot
    * - A_0 / f_a
-     - 12.14 / 10.5 GHz
-     - 10.95 / 8.5 GHz
+     - 12.23 / 13.3 GHz
+     - 10.94 / 10.7 GHz
    * - C_in (core and photodiode)
-     - 302 fF
-     - 314 fF
+     - 290 fF
+     - 301 fF
    * - R_F / C_F / R_BT
      - 655 ohm / 9.8 fF / 50.2 ohm
      - 723 ohm / 10.7 fF / 53.8 ohm
    * - w_n / Q
-     - 10.4 GHz / 0.68
-     - 8.4 GHz / 0.68
+     - 12.1 GHz / 0.61
+     - 9.6 GHz / 0.61
    * - low corner
-     - 0.47 MHz
-     - 0.35 MHz
-   * - g1 / g2 / g3 at 1 mA
-     - 75.9 mA/V / 0.594 A/V^2 / 0.066 A/V^3
-     - 63.1 mA/V / 0.415 A/V^2 / 0.048 A/V^3
+     - 0.48 MHz
+     - 0.34 MHz
+   * - g1 / g2 / g3
+     - 76.2 mA/V / 0.594 A/V^2 / 0.054 A/V^3
+     - 63.3 mA/V / 0.415 A/V^2 / 0.040 A/V^3
 
-A(s) is fitted over 0.1 to 3 GHz, so the model's upper -3 dB frequency
-(9.96 GHz at tt, 7.98 GHz at slow_hot) is about 1.3 GHz under the
-transistors' and its peaking near zero; neither is a row.
+A(s) is fitted over 0.1 to 3 GHz, and the model's upper -3 dB frequency
+with no photocurrent (10.28 GHz at tt, 8.23 GHz at slow_hot) is 0.55 and
+0.69 GHz under the transistors'. Its first-order low corner does not peak,
+so its peaking stays under 0.04 dB against their 0.88 and 0.76 dB near
+3 MHz. Neither is a row.
 
 Layout
 ------
 
 .. image:: onepeak_core_layout.png
 
-onepeak_core is 172 x 109 um. Q1 and Qrep share one common-centroid array of
-two rows with dummy units at its ends; the sink, R_F and C_F sit beside Q1 at
-the input, and the follower with its tail on the output side.
+onepeak_core is 121.8 x 105.1 um (12808 um2), and it passes DRC and LVS in
+the reference run's signoff of the core. Q1 and Qrep share one common-centroid array of two
+rows with dummy units at its ends, Qrep at the ends of the lower row and in
+the middle of the upper one. The sink units sit below the array over their
+emitter resistors, Q2, Qrep's cascode and the helper in a row above it, and
+the followers above those, each in one column with its tail unit. R_F, C_F,
+R_BT and the pull-up sit on the input side at the left, the helper, ctl and
+e2 hold resistors right of the ring, the two MIM capacitors (sink base and
+cas) beyond them, and the PMOS mirror above the ring.
 
 The plots are made by `make plots` (onepeak/plots.py), which says so in each
-PNG's description, from their own `signoff sim` runs of the extracted core.
+PNG's description, from separate `signoff sim` runs of the extracted core at
+the corners that each plot shows.
