@@ -231,23 +231,31 @@ slow_hot and 2 mA with capacitance added at in. Each 25 fF costs about
    :header-rows: 1
 
    * - added at in
-     - schematic core
-     - extracted core
+     - first drawn core, schematic
+     - first drawn core, extracted
+     - lighter core, schematic
+     - lighter core, extracted
    * - 0
      - 8.88 GHz
      - 9.22 GHz
+     - 8.67 GHz
+     - 8.89 GHz
    * - 25 fF
      - 8.40 GHz
      - 8.71 GHz
+     - 8.19 GHz
+     - 8.38 GHz
    * - 50 fF
      - 7.95 GHz
      - 8.24 GHz
+     - 7.74 GHz
+     - 7.92 GHz
 
-These are with the final 170 ohm R_L; with 182 ohm both columns were about
-0.5 GHz higher. The extracted in net carries 27.6 fF of wiring (below,
-Drawing and extraction), yet the extracted core is 0.3 GHz faster than the
-schematic.
-The extraction also loads c2, e2, fb and out, and what lifts the response was
+The first drawn core's columns are with its final 170 ohm R_L; with 182 ohm
+both were about 0.5 GHz higher. Its extracted in net carried 27.6 fF of
+wiring (below, Drawing and extraction), the lighter core's 25.6 fF, yet in
+both the extracted core is 0.2 to 0.3 GHz faster than the schematic. The
+extraction also loads c2, e2, fb and out, and what lifts the response was
 not traced further.
 
 Drawing and extraction
@@ -593,9 +601,10 @@ A lighter core
 Two cores must fit the specification's 60 mW, so the single-ended onepeak was
 brought from 44.66 mW to under 30 mW at tt (project row power_light). The
 first drawn core spent 9.6 mA on the follower's tail and 3.2 mA on Qrep's feed.
-Each attempt below kept every row of the specification; HD3 is the worst of
-the 16 mismatch samples at slow_hot, the corner where it binds, and the sink's
-current is the least of the 16 samples at slow_cold with no photocurrent.
+In the runs below every attempt met the specification's limits where its
+operating points were found. HD3 is the worst of the 16 mismatch samples at
+slow_hot, the corner where it binds, and the sink's current is the least of
+the 16 samples at slow_cold with no photocurrent.
 Figures are from `signoff sim signoff/onepeak.toml BENCH --corner CORNER`
 (power at tt, hd3 at slow_hot, noise at fast_hot, ac at slow_hot with 2 mA for
 the upper -3 dB frequency, op at slow_cold), with `--schematic` where the view
@@ -681,7 +690,7 @@ list, so the two views' samples are different dice.
    * - 6.
      - schematic
      -
-     - SCHEMATIC_HD3
+     - -50.73
      -
      -
      -
@@ -732,7 +741,18 @@ and hd3_margin; the schematic from `make hd3_schematic`):
      - slow_hot
      - fast_cold
      - fast_hot
-HD3_CORNER_ROWS
+   * - extracted
+     - -51.97
+     - -52.23
+     - -49.37
+     - -54.91
+     - -52.12
+   * - schematic
+     - -53.16
+     - -53.48
+     - -50.73
+     - -55.73
+     - -53.30
 
 Photodiode bias filter
 ----------------------

@@ -89,7 +89,14 @@ signoff's own table of this run (build/signoff/onepeak/spec/table.md) marks ever
 
 Schematic against extracted core, for the figures that the layout moves most. The schematic figures come from `make hd3_schematic` and `make cin_sweep`; the extracted figures from the run above and `make cin_sweep`.
 
-SCHEMATIC_TABLE
+| figure | schematic core | extracted core |
+|---|---|---|
+| HD3, worst corner over 16 mismatch samples | -50.73 dBc (slow_hot) | -49.37 dBc (slow_hot) |
+| HD3 at slow_hot, no mismatch | -52.41 dBc | -51.56 dBc |
+| upper -3 dB frequency, slow_hot, 2 mA | 8.67 GHz | 8.89 GHz |
+| same with 25 fF added at in | 8.19 GHz | 8.38 GHz |
+| same with 50 fF added at in | 7.74 GHz | 7.92 GHz |
+| capacitance of the in net | devices only | 25.6 fF of wiring (16.6 fF to gnd, 5.1 fF to rep) |
 
 Mismatch draws follow the device list, so the schematic's and the extracted core's worst samples are not the same die. The jopt testbench (same run, tt) puts j_opt at 7.08 mA/um2 with the sink and the pull-up at the input, and the bias sets the density 9.8 % under it, which costs 0.002 pA/rtHz of the jopt testbench's average noise (14.048 against 14.046).
 
