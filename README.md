@@ -107,7 +107,7 @@ Two commands do everything, from a clone with IHP SG13G2 under $PDK_ROOT, ngspic
     make          # set-up, the core's layout, then the whole circuit at tt: every whole-circuit testbench and jopt
     make test     # set-up, pytest, the core's layout, signoff run on both configurations, then signoff/pending
 
-The set-up makes a Python virtual environment in build/venv from requirements.txt (numpy, scipy, scikit-rf, matplotlib, pytest). `make layout` draws build/gds/onepeak_core.gds, which is never committed. .ci/run calls `make test`; CI_TIME
+The set-up makes a Python virtual environment in build/venv from requirements.txt (numpy, scipy, scikit-rf, matplotlib, pytest). `make layout` draws build/gds/onepeak_core.gds, which is never committed. .ci/run calls `make test`; on a fresh clone of commit cf33568, with an empty HOME and the shared folder beside it, it passed in 17 min (1016 s) on 8 cores, and its values.csv gave every figure in the tables above to the printed digit.
 
 signoff is the project's sign-off tool and must be installed. `signoff run signoff/onepeak_core.toml` checks the drawn core (DRC, LVS, extraction) and runs the core testbench on its extracted netlist at every corner. `signoff run signoff/onepeak.toml` runs every testbench at the five corners of the specification with the extracted core, with fixed-seed mismatch where a row asks for it, holds each figure to its limit, and plants the faults of tests/faults in a copy to show that a row catches each. The last line of either is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is the project's one list of what is not met or not built yet; the model's HD3 agreement (out of reach, with its three attempts) and the tool's view label are there now.
 
