@@ -48,7 +48,7 @@ The datasheet, doc/datasheet.rst, holds every row with its limit, typical and wo
 | upper -3 dB frequency | >= 6 GHz | 10.82 | 8.89 (slow_hot, 2 mA) |
 | peaking | <= 1.5 dB | 1.03 | 1.15 (fast_hot, 2 mA) |
 | lower -3 dB frequency | <= 20 MHz | 0.54 | 0.66 (fast_cold, 2 mA) |
-| average input noise, 20 MHz to 6 GHz | <= 25 pA/rtHz (18 stretch) | 14.18 | 16.69 (fast_hot) |
+| average input noise, 20 MHz to 6 GHz | <= 25 pA/rtHz (18 stretch) | 14.18 | 16.68 (fast_hot) |
 | HD3, 300 uA at 1 GHz over 1 mA | <= -40 dBc | -54.31 | -51.56 (slow_hot) |
 | transimpedance change, 0 to 2 mA | <= 1 dB | 0.006 | 0.011 (slow_hot) |
 | supply power, no photocurrent | <= 60 mW | 28.54 | tt only |
