@@ -47,14 +47,18 @@ cin_sweep: setup layout
 	signoff sim $(CONFIG) ac --corner slow_hot --samples 0 --at cin_extra=0,25e-15,50e-15 --schematic | tee -a build/cin_sweep.log
 
 # HD3 over mismatch on the schematic core at every corner, beside the signoff run's extracted core
+HD3_CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 .PHONY: hd3_schematic
 hd3_schematic: setup
-	@rm -f build/hd3_schematic.log; \
-	for corner in tt slow_cold slow_hot fast_cold fast_hot; do \
+	@rm -f build/hd3_schematic.log; mkdir -p build; failed=0; \
+	for corner in $(HD3_CORNERS); do \
 	  signoff sim $(CONFIG) hd3 --corner $$corner --schematic --out build/signoff/hd3_schematic \
-	    2>&1 | grep -E '^row (hd3|hd3_mismatch|hd3_margin|q1_swing)|failed' | tee -a build/hd3_schematic.log; \
+	    > build/hd3_schematic.$$corner.log 2>&1 || { echo "failed: hd3 at $$corner" >> build/hd3_schematic.log; failed=1; }; \
+	  grep -E '^row (hd3|hd3_mismatch|hd3_margin|q1_swing),' build/hd3_schematic.$$corner.log >> build/hd3_schematic.log \
+	    || { echo "failed: no hd3 rows at $$corner" >> build/hd3_schematic.log; failed=1; }; \
 	done; \
-	! grep -qE 'failed|missed|not measured' build/hd3_schematic.log
+	cat build/hd3_schematic.log; \
+	if grep -qE 'failed|missed|not measured' build/hd3_schematic.log; then failed=1; fi; exit $$failed
 
 # datasheet plots in doc/, from the extracted core at the corners that each shows
 .PHONY: plots
