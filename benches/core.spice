@@ -29,11 +29,14 @@ ebias_ef bias_ef 0 ef_replica 0 1
 bctl_guess ctl_guess 0 v = 0.894 - 1.1m * (temper - 27)
 vctl_trim ctl ctl_guess dc 0
 
+* level: set by the servo steps below to the servo cell's condition, fb at 1.13 times in
+vlevel level 0 dc 0.3
+
 * device under test
 xfilter vcc 0 vpd onepeak_photodiode_filter
 .include ../circuits/onepeak_photodiode_filter.spice
 xpd in vpd photodiode dc={ipd} ac=1
-xcore vcc 0 in out cas bias_ef pref rep ctl fb fb onepeak_core
+xcore vcc 0 in out cas bias_ef pref rep ctl fb fb level onepeak_core
 ccouple out load 10n
 rload load 0 50
 
@@ -75,7 +78,15 @@ xreplica_qrep4 qrep_collector qrep_base 0 0 npn13G2 Nx=1
 set num_threads=1
 
 
-* servo: secant steps on the ctl trim until V(in) = V(rep), bounded
+* servo: secant steps on the ctl trim until V(in) = V(rep), for each level
+* that secant steps on level try, until fb is 1.13 times in or the shift is off
+* Level moves fb only while V(in) is held, as the cancellation loop holds it.
+set level_a = 0.3
+set level_b = 1.2
+set level = $level_a
+set round = 0
+repeat 14
+alter vlevel dc = $level
 set trim_a = 0
 set trim_b = 0.01
 alter vctl_trim dc = $trim_a
@@ -100,8 +111,37 @@ repeat 20
     break
   end
 end
-let servo_error_uv = error * 1e6
+let level_error = v(fb) - 1.13 * v(in)
+if $round = 0
+  set level_error_a = "$&level_error"
+  if level_error < 0
+    break
+  end
+  set level = $level_b
+else
+  if abs(level_error) < 2e-4
+    break
+  end
+  let level_next = $level_b - level_error * ($level_b - $level_a) / (level_error - ($level_error_a))
+  if level_next < 0.3
+    let level_next = 0.3
+  end
+  set level_a = $level_b
+  set level_error_a = "$&level_error"
+  set level_b = "$&level_next"
+  set level = $level_b
+end
+let round_next = $round + 1
+set round = "$&round_next"
+end
+let servo_error_uv = (v(in) - v(rep)) * 1e6
+let level_error_mv = level_error * 1e3
 echo "servo_error_uv = $&servo_error_uv"
+echo "level_error_mv = $&level_error_mv"
+if abs(servo_error_uv) > 100 or level_error_mv > 1 or (level_error_mv < -1 and $level > 0.31)
+  echo "error: the bench servo has not settled"
+  quit 1
+end
 if v(in) > 1.0 or v(rep) > 1.0 or v(xcore.e2) > 1.9 or v(xcore.erep) > 1.9
   echo "error: a replica clamped"
   quit 1

@@ -5,7 +5,7 @@ onepeak cancellation loop gain, broken at ctl
 vsupply vcc 0 {vdd}
 iref_source vcc iref dc 100u
 rref_source vcc iref 200k
-xdut vcc 0 in out iref vpd fb fb opamp_out ctl onepeak_open
+xdut vcc 0 in out iref vpd fb fb opamp_out ctl level level onepeak_open
 xpd in vpd photodiode dc={ipd} ac=0 amp=0 freq=1e9
 ccouple out load 10n
 rload load 0 50

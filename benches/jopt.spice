@@ -22,26 +22,26 @@ xq1h q1c sweep_in 0 0 npn13G2 Nx=1
 vq1c q1c 0 {vce_q1}
 hsense sense 0 vq1c 1
 xrf sweep_fb sweep_in 0 rppd w=2u l=4.8u
-xrpull vcc sweep_in 0 rppd w=0.5u l=17u
+xrpull vcc sweep_in 0 rppd w=0.5u l=5.6u
 
 * sink as drawn, for its capacitance at the input
 * Its noise is in every point's total, but it does not move with Q1's density.
 xqsink1 sweep_in sink_base sink_emitter1 0 npn13G2 Nx=1
-xrsink1 sink_emitter1 0 0 rppd w=1u l=2.65u
+xrsink1 sink_emitter1 0 0 rppd w=1u l=3.19u
 xqsink2 sweep_in sink_base sink_emitter2 0 npn13G2 Nx=1
-xrsink2 sink_emitter2 0 0 rppd w=1u l=2.65u
+xrsink2 sink_emitter2 0 0 rppd w=1u l=3.19u
 xqsink3 sweep_in sink_base sink_emitter3 0 npn13G2 Nx=1
-xrsink3 sink_emitter3 0 0 rppd w=1u l=2.65u
+xrsink3 sink_emitter3 0 0 rppd w=1u l=3.19u
 xqsink4 sweep_in sink_base sink_emitter4 0 npn13G2 Nx=1
-xrsink4 sink_emitter4 0 0 rppd w=1u l=2.65u
+xrsink4 sink_emitter4 0 0 rppd w=1u l=3.19u
 xqsink5 sweep_in sink_base sink_emitter5 0 npn13G2 Nx=1
-xrsink5 sink_emitter5 0 0 rppd w=1u l=2.65u
+xrsink5 sink_emitter5 0 0 rppd w=1u l=3.19u
 xqsink6 sweep_in sink_base sink_emitter6 0 npn13G2 Nx=1
-xrsink6 sink_emitter6 0 0 rppd w=1u l=2.65u
+xrsink6 sink_emitter6 0 0 rppd w=1u l=3.19u
 xqsink7 sweep_in sink_base sink_emitter7 0 npn13G2 Nx=1
-xrsink7 sink_emitter7 0 0 rppd w=1u l=2.65u
+xrsink7 sink_emitter7 0 0 rppd w=1u l=3.19u
 xqsink8 sweep_in sink_base sink_emitter8 0 npn13G2 Nx=1
-xrsink8 sink_emitter8 0 0 rppd w=1u l=2.65u
+xrsink8 sink_emitter8 0 0 rppd w=1u l=3.19u
 xrctl sweep_ctl sink_base 0 rppd w=0.5u l=11.25u
 xcsink sink_base 0 cap_cmim w=36.5u l=36.5u
 vctl sweep_ctl 0 {vsink_base}

@@ -5,7 +5,13 @@ onepeak shunt feedback loop gain, broken at the follower output
 vsupply vcc 0 {vdd}
 iref_source vcc iref dc 100u
 rref_source vcc iref 200k
-xdut vcc 0 in out iref vpd follower fb ctl ctl onepeak_open
+xdut vcc 0 in out iref vpd follower fb ctl ctl servo_out level onepeak_open
+
+* fb servo closed at DC only
+* Its path from fb to the follower's base would otherwise join the shunt loop
+* below 1 MHz. It has its own testbench.
+lservo_dc servo_out level 1k
+cservo_hold level 0 1
 xpd in vpd photodiode dc={ipd} ac=0 amp=0 freq=1e9
 ccouple out load 10n
 rload load 0 50

@@ -1,5 +1,5 @@
 * onepeak core: input stage, follower, bias device and cancellation sink
-.subckt onepeak_core vcc gnd in out cas bias_ef pref rep ctl follower fb
+.subckt onepeak_core vcc gnd in out cas bias_ef pref rep ctl follower fb level
 * follower and fb are one net, joined on the top level, so that a testbench
 * can break the shunt loop there without an ideal source inside the cell
 
@@ -27,17 +27,32 @@ xq2d c2 cas e2 gnd npn13G2 Nx=1
 * under mismatch, less costs HD3 through the loop gain and Q2's current.
 xrl vcc c2 gnd rppd w=6u l=3.89u
 
+* follower level shift, 2.5 kohm bypassed by 1 pF
+* The servo's current through it lowers fb until R_F carries about 0.11 V, so
+* the sink's standing current no longer follows supply and temperature. The
+* capacitor keeps the follower's base on c2 above a few MHz, and 1 pF against
+* the follower's own 40 fF or so loses 4 % of the gain.
+xrshift c2 follower_base gnd rppd w=1u l=9.38u
+xcshift c2 follower_base cap_cmim w=26u l=26u
+* shift sink, up to 0.25 mA, gate from the servo
+xmshift follower_base level shift_source gnd sg13_hv_nmos w=20u l=1u ng=4
+xrshift_source shift_source gnd gnd rppd w=1u l=4.57u
+
 * follower, 8 units at 0.6 mA
 * Sixteen units at 0.3 mA drew 0.5 mW more and lost 6 dB of HD3 in the worst
 * mismatch sample at slow_hot.
-xq3a vcc c2 follower gnd npn13G2 Nx=1
-xq3b vcc c2 follower gnd npn13G2 Nx=1
-xq3c vcc c2 follower gnd npn13G2 Nx=1
-xq3d vcc c2 follower gnd npn13G2 Nx=1
-xq3e vcc c2 follower gnd npn13G2 Nx=1
-xq3f vcc c2 follower gnd npn13G2 Nx=1
-xq3g vcc c2 follower gnd npn13G2 Nx=1
-xq3h vcc c2 follower gnd npn13G2 Nx=1
+xq3a follower_collector follower_base follower gnd npn13G2 Nx=1
+xq3b follower_collector follower_base follower gnd npn13G2 Nx=1
+xq3c follower_collector follower_base follower gnd npn13G2 Nx=1
+xq3d follower_collector follower_base follower gnd npn13G2 Nx=1
+xq3e follower_collector follower_base follower gnd npn13G2 Nx=1
+xq3f follower_collector follower_base follower gnd npn13G2 Nx=1
+xq3g follower_collector follower_base follower gnd npn13G2 Nx=1
+xq3h follower_collector follower_base follower gnd npn13G2 Nx=1
+
+* follower collector drop, 40 ohm, 0.2 V at 5 mA
+* With fb shifted down, the follower's Vce would reach 1.7 V at 2.625 V and 85 C.
+xrfollower_collector vcc follower_collector gnd rppd w=12u l=1.6u
 
 * follower tail, 8 units of npn13G2 Nx=1 over rppd w=1u l=1.6u (480 ohm), 0.6 mA each
 * The rppd drops 0.3 V, so no tail Vce reaches 1.6 V when the follower output
@@ -110,27 +125,27 @@ xqhelp chelp crep rep gnd npn13G2 Nx=1
 xrhelp_c vcc chelp gnd rppd w=1u l=19u
 xrhelp_e rep gnd gnd rppd w=1u l=34.4u
 
-* cancellation sink, 8 units of npn13G2 Nx=1 over rppd w=1u l=2.65u (750 ohm)
-* About 0.45 mA a unit at 2 mA photocurrent, 2.625 V and 85 C keeps the internal
-* Vce above 0.4 V, also where the MOS and HBT corners cross. One Nx=2 device ran
-* at 27 mA/um2 with 0.25 V inside. With 800 ohm and the pull-up below, the
-* crossed corners left 0.398 V.
+* cancellation sink, 8 units of npn13G2 Nx=1 over rppd w=1u l=3.19u (890 ohm)
+* With the standing current held near 0.6 to 0.9 mA, 890 ohm leaves 0.41 V inside
+* a unit at 2 mA, 2.625 V and 85 C at the slow corner, while the loop gain at
+* 2 mA stays within 1.2 times that at 0 mA. One Nx=2 device ran
+* at 27 mA/um2 with 0.25 V inside.
 xqsink1 in sink_base sink_emitter1 gnd npn13G2 Nx=1
-xrsink1 sink_emitter1 gnd gnd rppd w=1u l=2.65u
+xrsink1 sink_emitter1 gnd gnd rppd w=1u l=3.19u
 xqsink2 in sink_base sink_emitter2 gnd npn13G2 Nx=1
-xrsink2 sink_emitter2 gnd gnd rppd w=1u l=2.65u
+xrsink2 sink_emitter2 gnd gnd rppd w=1u l=3.19u
 xqsink3 in sink_base sink_emitter3 gnd npn13G2 Nx=1
-xrsink3 sink_emitter3 gnd gnd rppd w=1u l=2.65u
+xrsink3 sink_emitter3 gnd gnd rppd w=1u l=3.19u
 xqsink4 in sink_base sink_emitter4 gnd npn13G2 Nx=1
-xrsink4 sink_emitter4 gnd gnd rppd w=1u l=2.65u
+xrsink4 sink_emitter4 gnd gnd rppd w=1u l=3.19u
 xqsink5 in sink_base sink_emitter5 gnd npn13G2 Nx=1
-xrsink5 sink_emitter5 gnd gnd rppd w=1u l=2.65u
+xrsink5 sink_emitter5 gnd gnd rppd w=1u l=3.19u
 xqsink6 in sink_base sink_emitter6 gnd npn13G2 Nx=1
-xrsink6 sink_emitter6 gnd gnd rppd w=1u l=2.65u
+xrsink6 sink_emitter6 gnd gnd rppd w=1u l=3.19u
 xqsink7 in sink_base sink_emitter7 gnd npn13G2 Nx=1
-xrsink7 sink_emitter7 gnd gnd rppd w=1u l=2.65u
+xrsink7 sink_emitter7 gnd gnd rppd w=1u l=3.19u
 xqsink8 in sink_base sink_emitter8 gnd npn13G2 Nx=1
-xrsink8 sink_emitter8 gnd gnd rppd w=1u l=2.65u
+xrsink8 sink_emitter8 gnd gnd rppd w=1u l=3.19u
 * ctl series rppd and base decoupling, 6 kohm and 2 pF, pole near 13 MHz
 * The pole sits far above the cancellation loop's crossover and takes the op-amp's
 * and bias cell's noise off the band's low end, which pays for the sink's lower
@@ -140,10 +155,11 @@ xrsink8 sink_emitter8 gnd gnd rppd w=1u l=2.65u
 xrctl ctl sink_base gnd rppd w=0.5u l=11.25u
 xcsink sink_base gnd cap_cmim w=36.5u l=36.5u
 
-* pull-up into in, 8.8 kohm, 0.19 mA at tt
-* The sink carries it beside R_F's current, which keeps the sink's standing
-* current at slow_cold under mismatch with the larger R_L.
-xrpull vcc in gnd rppd w=0.5u l=17u
+* pull-up into in, 2.97 kohm, 0.56 mA at tt
+* The servo leaves R_F only about 0.15 mA, so the pull-up carries most of the
+* sink's standing current. From vcc it has 1.5 V or more across it, which
+* makes it quieter than a sink of the same current.
+xrpull vcc in gnd rppd w=0.5u l=5.6u
 
 * cas decoupling, 0.94 pF: 17 ohm at 10 GHz on the cascode bases
 xccas cas gnd cap_cmim w=25u l=25u

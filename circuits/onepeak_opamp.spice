@@ -27,5 +27,7 @@ xrload_out out gnd gnd rppd w=1u l=192u
 
 * Miller compensation, rppd in series nulls the right-half-plane zero
 xrzero first zero gnd rppd w=1u l=8u
-xccomp zero out cap_cmim w=64u l=64u
+* 5.1 pF makes up for the sink's lower transconductance, so the cancellation
+* loop crosses over no lower than with 6.2 pF and the earlier sink.
+xccomp zero out cap_cmim w=58u l=58u
 .ends onepeak_opamp

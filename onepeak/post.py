@@ -75,6 +75,7 @@ NOISE_GROUPS = {
     "sink ctl filter": "sink_ctl",
     "PMOS mirror": "mirror",
     "Qrep, helper and e2 clamp": "qrep",
+    "level shift and servo": "shift",
     "op-amp": "opamp",
     "bias cell": "bias",
     "low-pass filters": "lowpass",
@@ -97,9 +98,11 @@ def _core_noise_group(device):
             return "sink HBTs"
         if base == "cas" and collector == "c2":
             return "cascode Q2"
-        if base in ("c2", "bias_ef"):
+        if base in ("c2", "follower_base", "bias_ef"):
             return "follower and tail"
         return "Qrep, helper and e2 clamp"
+    if "follower_base" in ends or "shift_source" in ends:
+        return "level shift and servo"
     if device.model == "rppd":
         if ends == {"vcc", "c2"}:
             return "R_L"
@@ -135,7 +138,8 @@ def _noise_group(vector, core_devices):
     if owner == "xpd":
         return "photodiode series resistance"
     for prefix, group in (("xdut.xopen.xopamp.", "op-amp"), ("xdut.xopen.xbias.", "bias cell"),
-                          ("xdut.xopen.xlowpass_", "low-pass filters")):
+                          ("xdut.xopen.xlowpass_", "low-pass filters"),
+                          ("xdut.xopen.xservo.", "level shift and servo")):
         if owner.startswith(prefix):
             return group
     if owner.startswith(CORE_PATH + "."):
@@ -255,6 +259,30 @@ def dc_loop(folder):
     _figure("unity_mhz", margins.unity_hz / 1e6)
 
 
+def servo_loop(folder):
+    margins = _loop(folder, "servo_loop")
+    _figure("unity_khz", margins.unity_hz / 1e3)
+
+
+def loop_tracking(folder):
+    voltage_run = _plot(folder, "loop_tracking_voltage.raw", "ac analysis")
+    current_run = _plot(folder, "loop_tracking_current.raw", "ac analysis")
+    freq = measure.real_axis(_vector(voltage_run, "frequency"), "frequency")
+    current_freq = measure.real_axis(_vector(current_run, "frequency"), "frequency")
+    if current_freq.shape != freq.shape or not np.allclose(current_freq, freq, rtol=1e-9):
+        raise BenchError("the voltage and current injection runs have different grids")
+    unity = {}
+    for copy in ("dark", "lit"):
+        gain = measure.double_injection_loop_gain(
+            _vector(voltage_run, f"v_driver_{copy}"), _vector(voltage_run, f"v_load_{copy}"),
+            _vector(current_run, f"i_load_{copy}"))
+        margins = measure.loop_margins(freq, gain)
+        unity[copy] = margins.unity_hz
+        _figure(f"{copy}_unity_mhz", margins.unity_hz / 1e6)
+        _figure(f"{copy}_pm_deg", margins.phase_margin_deg)
+    _figure("crossover_ratio", unity["lit"] / unity["dark"])
+
+
 def op(folder):
     plot = _plot(folder, "op.raw", "operating point")
     cells = netlist.read_cells(sorted(Path("circuits").glob("*.spice")))
@@ -321,6 +349,8 @@ BENCHES = {
     "sparam": sparam,
     "tia_loop": tia_loop,
     "dc_loop": dc_loop,
+    "servo_loop": servo_loop,
+    "loop_tracking": loop_tracking,
     "two_tone": two_tone,
 }
 
