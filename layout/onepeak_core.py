@@ -29,7 +29,7 @@ CLAMP_COLUMN = len(ARRAY[0])  # e2 clamp, past the array's right dummy
 FOLLOWERS = 8
 SINKS = 8
 R_TAIL = (1.0, 1.6)
-R_SINK = (1.0, 2.65)
+R_SINK = (1.0, 3.19)
 R_L = (6.0, 3.89)
 R_F = (2.0, 4.8)
 C_F = 2.5
@@ -37,10 +37,15 @@ R_BT = (6.0, 0.89)
 R_HELP_C = (1.0, 19.0)
 R_HELP_E = (1.0, 34.4)
 R_CTL = (0.5, 11.25)
-R_PULL = (0.5, 17.0)
+R_PULL = (0.5, 5.6)
 R_HOLD = (1.0, 9.6)  # e2 hold, in two halves
 C_SINK = 36.5
 C_CAS = 25.0
+R_SHIFT = (1.0, 9.38)
+R_SHIFT_SOURCE = (1.0, 4.57)
+C_SHIFT = 26.0
+SHIFT_MOS = (20.0, 1.0, 4)  # w, l, ng
+R_COLLECTOR = (12.0, 1.6)
 PMOS_L = 0.5
 RAIL = 1.2  # mirror source rail, Metal1 to Metal3
 PMOS = [("diode", 20.0, 1), ("bleed", 120.0, 6), ("feed", 160.0, 8)]
@@ -55,12 +60,15 @@ RING_LOW, RING_HIGH = 3.13, 3.58  # ring edge below and above an upright unit's 
 BUS_WIDTH, BUS_SPACE, BUS_EDGE = 0.8, 0.6, 0.4
 
 # current straps, after the SG13G2 Process Specification, section 2.15 (Maximum Current Densities)
-# vcc brings 6.7 mA to the followers, R_L and the helper. The follower strap carries less, since each
-# tail unit sits under its follower, and both are drawn for 9 mA to leave room for the signal.
+# vcc brings 8 mA to the follower collector resistor (5.5 mA), R_L, the pull-up and the helper. The
+# follower strap carries less, since each tail unit sits under its follower. The vcc, follower and
+# collector straps are drawn for 9 mA to leave room for the signal.
 J_METAL = 2.0  # mA/um, Metal2 to Metal5
 STRAP_CURRENT = 9.0
 STRAP = STRAP_CURRENT / J_METAL / 2  # each strap runs on two metals
-WIDE_BUS = {"vcc": STRAP, "follower": STRAP, "c2": 1.0}
+WIDE_BUS = {"vcc": STRAP, "follower": STRAP, "follower_collector": STRAP, "c2": 1.0}
+COLLECTOR_CURRENT = 5.5
+COLLECTOR_STRAP = COLLECTOR_CURRENT / J_METAL  # on one metal
 
 LAYERS = {
     "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "tgo": (44, 0),
@@ -218,9 +226,9 @@ g2 = Gap(y_a2 + RING_HIGH, ["e2", "erep", "clamp_mid"])
 y_a1 = g2.top + RING_HIGH
 g3 = Gap(y_a1 + RING_LOW, ["in", "rep", "cas", "chelp"])
 y_cascode = g3.top + RING_HIGH
-g4 = Gap(y_cascode + RING_HIGH, ["crep", "c2"])
+g4 = Gap(y_cascode + RING_HIGH, ["crep", "c2", "follower_base"])
 y_follower = g4.top + RING_LOW
-g5 = Gap(y_follower + RING_HIGH, ["follower", "vcc"])
+g5 = Gap(y_follower + RING_HIGH, ["follower", "follower_collector", "vcc"])
 y_tail = g5.top + RING_HIGH
 g6 = Gap(y_tail + RING_LOW, ["bias_ef"])
 y_tail_res = g6.top + 0.4 + 0.8 + 0.43
@@ -294,7 +302,7 @@ for k, name in enumerate(CASCODE_ROW):
 tail_res = rppd(*R_TAIL)
 for k in range(FOLLOWERS):
     x = column(k)
-    hbt(x, y_follower, False, "vcc", "c2", g4, g5)
+    hbt(x, y_follower, False, "follower_collector", "follower_base", g4, g5)
     drop(x, y_follower, g5.y["follower"], "m3")
     g5.reach["follower"].append(x)
     hbt(x, y_tail, True, "follower", "bias_ef", g5, g6)
@@ -305,6 +313,8 @@ for k in range(FOLLOWERS):
     drop(x, y_tail, pad - 0.45, "m3")
     box("m1", x - 0.4, y_tail_res + R_TAIL[1] + 0.13, x + 0.4, height + 0.2)
     label(f"t{k + 1}", x, pad)
+label("follower_base", column(0) + 0.5, y_follower - 2.6)
+label("follower_collector", column(0) - 0.5, y_follower + 2.6)
 
 # load resistor beside the last follower, turned so that its ends reach c2 and vcc
 load = rppd(*R_L)
@@ -361,6 +371,8 @@ box("m5", fb_pad.left - 2.0, y_mim - 0.6, x_cf - C_F / 2, fb_end.top)
 # pull-up between the ring and R_F, from the in bus up to the vcc bus
 # It starts above R_F's in end, because its SalBlock must keep 0.2 um from R_F's head (Sal.d, Sal.e)
 # and its EXTBlock 0.31 um from R_F's (EXTB.b). A short Metal1 tail takes its in end down to the bus.
+# Its vcc end climbs on Metal1 along the ring, which keeps the room between C_F and the follower port
+# clear.
 pull_up = rppd(*R_PULL)
 trans = db.DTrans(ring_left - 1.5, in_pad.top + 1.2)
 place(pull_up, trans)
@@ -446,6 +458,94 @@ top_plate(g0, "sink_base", g0.y["sink_base"] + 2.0)
 top_plate(g3, "cas", y_cas_cap + 6.0)
 port("cas", x_cap - 4.0, g3.y["cas"], "m2")
 
+# level shift capacitor above C_CAS, top plate on c2 and bottom plate on follower_base
+# Both nets leave the ring on their g4 buses and rise between the vcc trunk and the capacitors. c2 goes
+# up on Metal3, since on Metal2 it would cross follower_base's bus. Its tab stays narrow on Metal3 and
+# Metal4 beside the trunk and widens on Metal5 for the TopVia1 cuts.
+y_shift_cap = y_cas_cap + C_CAS + 2.2
+place(layout.create_cell("cmim", "SG13_dev", {"w": f"{C_SHIFT}u", "l": f"{C_SHIFT}u"}),
+      db.DTrans(x_cap + 0.6, y_shift_cap + 0.6))
+plate_right = x_cap + C_SHIFT + 1.2
+
+x_c2 = x_trunk + STRAP / 2 + 0.7
+low, high = g4.span("c2")
+via(x_c2 - 0.4, low, x_c2 + 0.4, high, "m2", "m3")
+g4.reach["c2"].append(x_c2)
+y_tab = y_shift_cap + 6.0
+box("m3", x_c2 - 0.4, low, x_c2 + 0.4, y_tab)
+via(x_c2 - 0.4, y_tab, x_c2 + 0.4, y_tab + 2.2, "m3", "m5")
+box("m5", x_c2 - 1.8, y_tab, x_c2 + 0.4, y_tab + 2.2)
+cuts("m5", x_c2 - 1.8, y_tab, x_c2 + 0.4, y_tab + 2.2)
+box("tm1", x_c2 - 1.8, y_tab, x_cap + 3.0, y_tab + 2.2)
+
+x_base = x_c2 + 1.2
+low, high = g4.span("follower_base")
+g4.reach["follower_base"].append(x_base)
+box("m2", x_base - 0.4, low, x_base + 0.4, y_shift_cap + 2.0)
+via(x_base - 0.4, y_shift_cap + 0.6, x_base + 0.4, y_shift_cap + 2.0, "m2", "m5")
+
+# shift sink right of the capacitors: MOS over its source resistor, R_shift above
+w, l, ng = SHIFT_MOS
+mos = layout.create_cell("nmosHV", "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "ng": ng})
+x_mos, y_mos = plate_right + 1.7, y_shift_cap + 1.0
+shift = db.DVector(x_mos, y_mos)
+strips = sorted((s.dbbox().moved(shift) for s in mos.shapes(layout.layer(8, 0)).each()), key=lambda b: b.left)
+gates = sorted((s.dbbox().moved(shift) for s in mos.shapes(layout.layer(5, 0)).each()), key=lambda b: b.left)
+place(mos, db.DTrans(x_mos, y_mos))
+finger_top = y_mos + w / ng
+middle = y_mos + w / ng / 2
+for gate in gates:
+    box("poly", gate.left, gate.top - 0.05, gate.right, finger_top + 1.0)
+    box("cont", gate.center().x - 0.08, finger_top + 0.72, gate.center().x + 0.08, finger_top + 0.88)
+box("poly", gates[0].left, finger_top + 0.6, gates[-1].right, finger_top + 1.0)
+box("tgo", x_mos - 0.27, y_mos - 0.52, x_mos + 6.09, finger_top + 1.5)
+x_level = strips[-1].right + 1.5
+box("m1", gates[0].left, finger_top + 0.55, x_level, finger_top + 1.05)
+port("level", x_level, finger_top + 0.8, "m2")
+
+# sources joined below the fingers, drains into the bottom plate on Metal2
+for k, strip in enumerate(strips):
+    cx = strip.center().x
+    if k % 2 == 0:
+        box("m1", strip.left, y_mos - 0.95, strip.right, strip.bottom)
+    else:
+        box("m1", cx - 0.15, middle - 0.35, cx + 0.15, middle + 0.35)
+        for y in (middle - 0.205, middle + 0.205):
+            box("v1", cx - 0.095, y - 0.095, cx + 0.095, y + 0.095)
+box("m1", strips[0].left, y_mos - 0.95, strips[-1].right, y_mos - 0.45)
+label("shift_source", strips[2].center().x, y_mos - 0.7)
+box("m2", plate_right + 0.3, middle - 0.6, strips[-2].right + 0.1, middle + 0.6)
+via(plate_right + 0.3, middle - 0.6, plate_right + 1.1, middle + 0.6, "m2", "m5")
+box("m5", plate_right - 0.6, middle - 0.6, plate_right + 1.1, middle + 0.6)
+
+source_res = rppd(*R_SHIFT_SOURCE)
+x_source = (strips[0].left + strips[-1].right - R_SHIFT_SOURCE[0]) / 2
+y_source = y_mos - 2.43 - R_SHIFT_SOURCE[1]
+trans = db.DTrans(x_source, y_source)
+place(source_res, trans)
+gnd_end, source_end = sorted(pins(source_res, trans), key=lambda b: b.bottom)
+box("m1", source_end.left, source_end.bottom, source_end.right, y_mos - 0.45)
+
+# substrate tie under the sink, on gnd through C_CAS's bottom plate
+y_ptap = y_source - 2.2
+ptap_shift = layout.create_cell("ptap1", "SG13_dev", {"w": f"{strips[-1].right - strips[0].left:.2f}u", "l": "0.78u"})
+place(ptap_shift, db.DTrans(strips[0].left, y_ptap))
+x_gnd = x_cap + C_CAS + 1.2
+box("m1", x_gnd + 0.3, y_ptap - 0.2, strips[-1].right, y_ptap + 0.98)
+box("m1", gnd_end.left, y_ptap + 0.98, gnd_end.right, gnd_end.top)
+via(x_gnd + 0.3, y_ptap - 0.2, x_gnd + 1.9, y_ptap + 1.2, "m1", "m5")
+box("m5", x_gnd - 0.3, y_ptap - 0.2, x_gnd + 1.9, y_ptap + 1.2)
+
+# R_shift from the bottom plate up to a c2 tab on TopMetal1
+shift_res = rppd(*R_SHIFT)
+trans = db.DTrans(plate_right + 0.6, finger_top + 2.8)
+place(shift_res, trans)
+base_end, c2_end = sorted(pins(shift_res, trans), key=lambda b: b.bottom)
+via(plate_right + 0.3, finger_top + 1.6, base_end.right, base_end.top, "m1", "m5")
+box("m5", plate_right - 0.6, finger_top + 1.6, base_end.right, base_end.top)
+via(plate_right + 0.4, c2_end.bottom, plate_right + 2.6, c2_end.bottom + 2.2, "m1", "tm1")
+box("tm1", plate_right - 2.0, c2_end.bottom, plate_right + 2.6, c2_end.bottom + 2.2)
+
 # PMOS mirror: gates on a poly bar, drains on Metal2, sources up to the vcc rail
 y_low_tie = height + 0.78 + 3.0
 y_pmos = y_low_tie + 2.55
@@ -513,12 +613,31 @@ for name, gap, net in (("bleed", g2, "e2"), ("feed", g4, "crep")):
     via(x - 1.0, gap.y[net] - 0.4, x + 1.0, gap.y[net] + 0.4, "m2", "m4")
     gap.reach[net].append(x)
 
+# follower collector resistor above the ring, fed from the vcc trunk
+# Its collector end drops on Metal4 across the vcc bus to the collector bus.
+collector_res = rppd(*R_COLLECTOR)
+trans = db.DTrans(x_trunk - STRAP / 2 - 1.2 - R_COLLECTOR[0], height + 3.2)
+place(collector_res, trans)
+collector_end, vcc_head = sorted(pins(collector_res, trans), key=lambda b: b.bottom)
+head = COLLECTOR_STRAP / 2
+box("m1", collector_end.left, collector_end.bottom - head, collector_end.right, collector_end.top)
+via(collector_end.left, collector_end.bottom - head, collector_end.right, collector_end.bottom, "m1", "m4")
+box("m1", vcc_head.left, vcc_head.bottom, vcc_head.right, vcc_head.top + head)
+via(vcc_head.left, vcc_head.top, vcc_head.right, vcc_head.top + head, "m1", "m4")
+for layer in ("m3", "m4"):
+    box(layer, vcc_head.right, vcc_head.top, x_trunk, vcc_head.top + head)
+x_drop = column(FOLLOWERS) - 1.0
+low, high = g5.span("follower_collector")
+box("m4", x_drop - COLLECTOR_STRAP / 2, low, x_drop + COLLECTOR_STRAP / 2, collector_end.bottom - head)
+via(x_drop - COLLECTOR_STRAP / 2, low, x_drop + COLLECTOR_STRAP / 2, high, "m3", "m4")
+g5.reach["follower_collector"].append(x_drop)
+
 # vcc trunk from the rail down to the follower row, Metal3 and Metal4
 g5.reach["vcc"].append(x_trunk)
 via(x_trunk - STRAP / 2, g5.span("vcc")[0], x_trunk + STRAP / 2, source_bar + RAIL, "m3", "m4")
 
-# follower and vcc buses doubled on Metal3
-for net in ("follower", "vcc"):
+# follower, collector and vcc buses doubled on Metal3
+for net in ("follower", "follower_collector", "vcc"):
     low, high = g5.span(net)
     via(min(g5.reach[net]) - 0.6, low, max(g5.reach[net]) + 0.6, high, "m2", "m3")
 
