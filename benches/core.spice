@@ -79,13 +79,15 @@ set num_threads=1
 
 
 * servo: secant steps on the ctl trim until V(in) = V(rep), for each level
-* that secant steps on level try, until fb is 1.13 times in or the shift is off
+* that a bisection tries, until fb is 1.13 times in or the shift is off
 * Level moves fb only while V(in) is held, as the cancellation loop holds it.
-set level_a = 0.3
-set level_b = 1.2
-set level = $level_a
+* The error falls as level rises, so level is bisected between 0.3 V, where the
+* shift is off, and 2 V.
+set level_low = 0.3
+set level_high = 2.0
+set level = $level_low
 set round = 0
-repeat 14
+repeat 16
 alter vlevel dc = $level
 set trim_a = 0
 set trim_b = 0.01
@@ -113,24 +115,21 @@ repeat 20
 end
 let level_error = v(fb) - 1.13 * v(in)
 if $round = 0
-  set level_error_a = "$&level_error"
   if level_error < 0
     break
   end
-  set level = $level_b
 else
   if abs(level_error) < 2e-4
     break
   end
-  let level_next = $level_b - level_error * ($level_b - $level_a) / (level_error - ($level_error_a))
-  if level_next < 0.3
-    let level_next = 0.3
+  if level_error > 0
+    set level_low = $level
+  else
+    set level_high = $level
   end
-  set level_a = $level_b
-  set level_error_a = "$&level_error"
-  set level_b = "$&level_next"
-  set level = $level_b
 end
+let level_next = ($level_low + $level_high) / 2
+set level = "$&level_next"
 let round_next = $round + 1
 set round = "$&round_next"
 end

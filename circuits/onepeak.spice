@@ -11,14 +11,18 @@ xlowpass_rep rep rep_lp gnd onepeak_lowpass
 xopamp vcc gnd in_lp rep_lp opamp_out iop onepeak_opamp
 xservo vcc gnd fb in_lp servo_out pref onepeak_servo
 xfilter vcc gnd vpd onepeak_photodiode_filter
+xlimiter vcc gnd in fb rep pref onepeak_limiter
 
 * wire load estimates on the nets between the drawn core and the blocks that
-* stay schematic; in, out and fb come from the core's extraction
+* stay schematic; in, out and fb come from the core's extraction, and the
+* branches of in and fb to the limiter get an estimate of their own
 cwire_cas cas gnd 10f
 cwire_rep rep gnd 5f
 cwire_ctl ctl gnd 5f
 cwire_vpd vpd gnd 20f
 cwire_level level gnd 5f
+cwire_limiter_in in gnd 5f
+cwire_limiter_fb fb gnd 5f
 .ends onepeak_open
 
 * every loop closed

@@ -73,9 +73,11 @@ NOISE_GROUPS = {
     "sink HBTs": "sink_hbt",
     "sink emitter rppd": "sink_rppd",
     "sink ctl filter": "sink_ctl",
+    "pull-up into in": "pullup",
     "PMOS mirror": "mirror",
     "Qrep, helper and e2 clamp": "qrep",
     "level shift and servo": "shift",
+    "input limiter": "limiter",
     "op-amp": "opamp",
     "bias cell": "bias",
     "low-pass filters": "lowpass",
@@ -116,6 +118,8 @@ def _core_noise_group(device):
             return "sink emitter rppd"
         if ends == {"ctl", "sink_base"}:
             return "sink ctl filter"
+        if ends == {"vcc", "in"}:
+            return "pull-up into in"
         return "Qrep, helper and e2 clamp"
     if device.model == "cap_cmim":
         if ends == {"fb", "in"}:
@@ -139,7 +143,8 @@ def _noise_group(vector, core_devices):
         return "photodiode series resistance"
     for prefix, group in (("xdut.xopen.xopamp.", "op-amp"), ("xdut.xopen.xbias.", "bias cell"),
                           ("xdut.xopen.xlowpass_", "low-pass filters"),
-                          ("xdut.xopen.xservo.", "level shift and servo")):
+                          ("xdut.xopen.xservo.", "level shift and servo"),
+                          ("xdut.xopen.xlimiter.", "input limiter")):
         if owner.startswith(prefix):
             return group
     if owner.startswith(CORE_PATH + "."):
