@@ -754,6 +754,220 @@ and hd3_margin; the schematic from `make hd3_schematic`):
      - -55.73
      - -53.30
 
+A quieter sink
+--------------
+
+The lighter core spent about 70 % of its noise power in the cancellation sink
+and its base drive. A degenerated npn sink carrying I over R_E makes about
+4kT/R_E once gm·R_E is well above 1, and R_E is bounded by the sink's
+headroom: at 2 mA, 2.625 V and 85 C a unit must keep 0.4 V inside, so R_E
+times the standing current plus 2 mA stays under about 0.34 V at the slow
+corner. With no photocurrent the sink carries only its standing current,
+which in the lighter core was mostly R_F's current. That current is V(fb) -
+V(in) over R_F, and V(fb) - V(in) is vcc less R_L's drop less two Vbe, so it
+ran from 0.18 V at slow_cold to 0.71 V at fast_hot. The sink carried 0.40 mA
+at slow_cold and 1.41 mA at fast_hot.
+
+The cancellation loop must not follow the sink's current either. Its gain is
+the sink's transconductance, 1/(1/gm + R_E), and the loop gain at 2 mA may be
+at most 1.25 times that at 0 mA (project row loop_tracking, the ratio of the
+two crossovers in one deck). That asks for a standing current whose 1/gm is
+small beside R_E: about 0.5 mA at slow_cold and 0.6 to 0.8 mA at the hot
+corners for an R_E near 110 ohm. With the rppd's 10 % spread, R_E is 10 %
+higher at the slow corner, where it sets sink_vce, and 10 % lower at the fast
+corner, where it sets the ratio, so a sink that meets both rows makes about
+10 pA/rtHz at fast_hot by itself. R_F, Q1, the photodiode's series
+resistance, the back termination and the load add 8.2 pA/rtHz there.
+Together they leave noise_goal (12 pA/rtHz) out of reach for one degenerated
+transconductor, and the attempts below found 14.7 at best on the schematic.
+The lighter core itself had a loop-gain ratio of 1.33 at slow_cold, where its
+standing current was lowest.
+
+**The kept design** holds V(fb) at 1.13 times V(in) at every corner with a
+slow servo (onepeak_servo), so R_F carries about 0.11 V and 0.16 mA whatever
+the supply and temperature. The servo is a PMOS pair with 50 kohm of
+degeneration a side and a 7.3 pF integrator, which compares a 13 kohm and
+100 kohm divider on fb with the low-pass copy of in, and crosses over at 34
+to 62 kHz, well under the cancellation loop. It drives an NMOS in the core
+that draws up to 0.25 mA through a 2.5 kohm rppd between c2 and the
+follower's bases (follower_base), which lowers fb by up to 0.55 V. A 1 pF
+cmim across the rppd keeps the follower's bases on c2 in the band. A 2.97
+kohm pull-up from vcc then carries most of the standing current, because
+with 1.5 V or more across it, it is quieter than a sink of the same current.
+The follower's collectors moved onto a 40 ohm rppd from vcc, since with fb
+lower their Vce reached 1.68 V at 2.625 V and 85 C. The sink units are 890
+ohm (111 ohm for the eight), and the op-amp's Miller capacitor 5.1 pF
+instead of 6.2 pF, so that the lower transconductance leaves each corner's
+crossover at or above the lighter core's.
+
+In the runs below the noise, the crossovers and the operating points are
+from the noise, noise_contributors, dc_loop and op testbenches on the
+schematic (ngspice on the project's testbenches with the corner's model
+sections, one run a corner), and the rows of attempts 4 and 5 from `signoff
+sim signoff/onepeak.toml BENCH --schematic` at every corner. The sink's
+standing current is nominal, the worst mismatch sample where a row gives
+it. Crossovers are at tt for 0, 1 and 2 mA. The dummy-mode estimate is the
+pseudo-differential version's noise at fast_hot, the square root of twice
+the power less the bias cell's share, which cancels between the halves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 8 8 14 10 8 14 8 8 8
+
+   * - attempt
+     - noise tt, pA/rtHz
+     - noise fast_hot, pA/rtHz
+     - sink rppd / HBTs / ctl at fast_hot, pA/rtHz
+     - standing current slow_cold / fast_hot, mA
+     - sink_vce, V
+     - crossover 0 / 1 / 2 mA at tt, MHz
+     - loop gain ratio, worst
+     - HD3 over mismatch, slow_hot, dBc
+     - dummy mode, fast_hot, pA/rtHz
+   * - lighter core (before)
+     - 14.10
+     - 16.62
+     - 11.75 / 7.03 / 3.18
+     - 0.40 / 1.41
+     - 0.431
+     - 0.484 / 0.548 / 0.569
+     - 1.33 (slow_cold)
+     - -50.73
+     - 23.4
+   * - 1. the plan's point: 150 ohm sink, 0.28 mA standing at fast_hot from a
+       noiseless bench source at in in place of R_F's current and the pull-up
+     - not run
+     - 11.57
+     - not run
+     - not run / 0.28
+     - not run
+     - fast_hot: 0.270 / 0.419 / 0.448
+     - 1.66 (fast_hot)
+     - not run
+     - about 16.4
+   * - 2. passive tracking: 20 kohm and 1 pF between c2 and the follower's
+       bases, two diodes and 13 kohm from follower_base to gnd, 3.9 kohm
+       pull-up, 1.1 kohm sink units
+     - 11.87
+     - 14.01
+     - 9.44 / 5.31 / 2.12
+     - 0.21 / 0.80
+     - 0.378
+     - 0.781 / 0.960 / 1.000
+     - 1.72 (slow_hot)
+     - not run
+     - 19.8
+   * - 3. servo to 1.3 times V(in), 5 kohm shift, 830 ohm sink units, 3.7 kohm
+       pull-up
+     - 13.84
+     - 15.70
+     - 10.68 / 6.47 / 2.75
+     - 0.56 / 1.03
+     - 0.427
+     - 0.485 / 0.548 / 0.568
+     - 1.20 (slow_cold)
+     - not run
+     - 22.1
+   * - 4. servo to 1.2 times V(in), 2.5 kohm shift, 916 ohm sink units, 40 ohm
+       follower collector, 5.1 pF Miller capacitor
+     - 13.11
+     - 14.70
+     - not run
+     - 0.482 (worst sample) / 0.81
+     - 0.411
+     - 0.511 / 0.589 / 0.611
+     - 1.22 (slow_hot)
+     - -46.66
+     - not run
+   * - 5. kept: servo to 1.13 times V(in), 890 ohm sink units, 2.97 kohm
+       pull-up
+     - 13.30
+     - 14.97
+     - 10.04 / 6.16 / 2.51
+     - 0.570 (worst sample) / 0.85
+     - 0.417
+     - 0.526 / 0.604 / 0.627
+     - 1.22 (slow_hot)
+     - -46.75
+     - 21.1
+
+Attempt 1 is the plan's own point, checked with a bench source rather than a
+circuit. Its noise is what the plan hoped for, but at 0.28 mA the sink's 1/gm
+rivals its 150 ohm, so the crossover at 0 mA fell to 0.27 MHz from the
+lighter core's 0.59 MHz at fast_hot, and the loop gain with 2 mA was 1.66
+times that without. Attempt 2 made the shift from a string of two diodes and
+a resistor, which tracks temperature but not the supply or the resistor
+corner. Its standing current fell to 0.2 mA at both slow corners, where the
+loop-gain ratio reached 1.72, while 1.1 kohm units left only 0.378 V inside
+the sink. Attempt 3 held V(fb) with a servo, which took the supply and the
+corners out of the standing current, but its target of 1.3 times V(in) still
+gave R_F 0.3 mA at fast_hot, and the crossover there fell just under the
+lighter core's. Attempt 4 put the target at 1.2 times V(in), where the shift
+ran out at slow_cold: the servo railed there, its loop could not be measured,
+and the start-up transient with 2 mA stopped at slow_hot. Attempt 5 puts more
+of the standing current into the pull-up and keeps the servo conducting at
+every corner (24 uA of shift current at slow_cold). The rows in the kept
+design's schematic sweep were all met except noise_goal and psrr, which read
+-9.98 dB at 1 MHz at fast_cold with 2 mA on the schematic.
+
+**The pull-up is now a visible contributor.** At 2.97 kohm it makes 2.6
+pA/rtHz at fast_hot, which the contributor table of the datasheet lists on
+its own line. Moving more of the standing current into R_F would be quieter
+and would keep the supply off in, but at slow_cold the servo can lower fb
+only so far before it rails.
+
+**The shift costs some HD3.** The 1 pF across the shift resistor and the
+MOS's drain add to the follower's input, and the follower's base sees c2
+through a capacitive divider. On the schematic at slow_hot HD3 went from
+-52.30 dBc with the follower on c2 to -51.26 dBc, of which 0.37 dB is the
+collector resistor, whose smaller Vce raises the follower's Cmu; a 2 pF
+bypass gave back 0.34 dB and was not taken, for its area. The worst of the 16
+mismatch samples at slow_hot is -46.75 dBc on the schematic; the samples are
+new dice, since the devices added before the follower shift every draw after
+them, and that sample has Q1 13 % under its target.
+
+The figures of the kept design on the extracted core are in the README, from
+its `make signoff` run. The noise_goal row stays unmet in signoff/pending
+with its best figure; its three recorded attempts (doc/attempts) are the
+plan's point, the passive tracking shift and the servo.
+
+Recovery from overload
+----------------------
+
+A photocurrent step that outruns the cancellation loop drives the shunt loop
+out of its linear range. With 2 mA in 10 ns, fb falls until the follower
+hands the whole tail to the AC-coupled load, c2 drops by more than a volt in
+about a nanosecond, Q2 and then Q1 saturate, and the rest of the current
+enters Q1's base. benches/overload.spice steps the photodiode model from 0
+to 2 mA and back and prints the time until V(in) stays within 2 mV of its
+final value after each edge (project rows overload_on and overload_off, at
+most 5 us), the peak and dip of V(in) and Q2's least internal Vce.
+
+**The stops were the solver, not the circuit.** With the 2 ns steps of the
+start-up testbench, ngspice stopped 2 to 5 ns into the rising edge at 85 C
+with a timestep too small in a Q1 or Q2 unit. With steps of at most 50 ps the
+same circuit runs through, and c2, e2, fb and in each change direction at
+most once: there is no oscillation. On the lighter core the stop point moved
+with the largest step (0.5 to 2 ns all stopped) and with the edge's timing,
+it stayed with Q1's self-heating or its quasi-saturation switched off, and
+with a Gummel-Poon Q1 the stop moved to Q2. The stops cluster where Q1's
+internal Vbc nears zero. An input limiter
+(onepeak_limiter) keeps Q1 and Q2 out of deep saturation, but with 2 ns
+steps some runs at 85 C still stopped while the limiter came in, so the
+overload testbench takes steps of at most 0.25 ns. A user's transient with
+photocurrent edges of a few ns needs the same (README, Use).
+
+**The limiter** compares fb with rep, the DC copy of V(in) that carries no
+signal, shifted up by one Vbe at 1 uA. The sense unit conducts once fb falls
+0.24 to 0.25 V under its operating point, past the HD3 tone's trough at 0.16
+to 0.19 V, and a 1:1 PMOS mirror drives two clamp units at in through 31
+kohm and 13 fF. A first limiter, drawn up on the lighter core, took its
+reference from vcc as that core's fb did. fb now follows V(in) instead of the
+supply, so it was not carried over. On the schematic the limiter costs 0.12 dB of HD3 at
+slow_hot and 0.05 pA/rtHz of noise at fast_hot. Slower limiters (a 4 or 6 kohm
+sense resistor with 30 or 50 fF) let Q2 saturate wherever they ran, and
+still stopped the 2 ns runs at two corners each.
+
 Photodiode bias filter
 ----------------------
 
