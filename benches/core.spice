@@ -29,8 +29,9 @@ ebias_ef bias_ef 0 ef_replica 0 1
 bctl_guess ctl_guess 0 v = 0.894 - 1.1m * (temper - 27)
 vctl_trim ctl ctl_guess dc 0
 
-* level: set by the servo steps below to the servo cell's condition, fb at 1.13 times in
-vlevel level 0 dc 0.3
+* level from the servo cell itself, sensing in directly
+xservo vcc 0 fb in level pref onepeak_servo
+.include ../circuits/onepeak_servo.spice
 
 * device under test
 xfilter vcc 0 vpd onepeak_photodiode_filter
@@ -78,66 +79,31 @@ xreplica_qrep4 qrep_collector qrep_base 0 0 npn13G2 Nx=1
 set num_threads=1
 
 
-* servo: secant steps on the ctl trim until V(in) = V(rep), for each level
-* that a bisection tries, until fb is 1.13 times in or the shift is off
-* Level moves fb only while V(in) is held, as the cancellation loop holds it.
-* The error falls as level rises, so level is bisected between 0.3 V, where the
-* shift is off, and 2 V.
-set level_low = 0.3
-set level_high = 2.0
-set level = $level_low
-set round = 0
-repeat 16
-alter vlevel dc = $level
-set trim_a = 0
-set trim_b = 0.01
-alter vctl_trim dc = $trim_a
-op
-let error = v(in) - v(rep)
-set error_a = "$&error"
-alter vctl_trim dc = $trim_b
-op
-let error = v(in) - v(rep)
-set error_b = "$&error"
-repeat 20
-  let step = ($error_b) * ($trim_b - $trim_a) / (($error_b) - ($error_a))
-  let trim = $trim_b - step
-  set trim_a = $trim_b
-  set error_a = $error_b
-  set trim_b = "$&trim"
-  alter vctl_trim dc = $trim_b
+* servo: bisection on the ctl trim until V(in) = V(rep)
+* V(in) falls as the trim rises. Secant steps from the first guess diverged at
+* slow_cold with the servo cell in the bench.
+set trim_low = -0.3
+set trim_high = 0.4
+repeat 26
+  let trim = ($trim_low + $trim_high) / 2
+  set trim = "$&trim"
+  alter vctl_trim dc = $trim
   op
   let error = v(in) - v(rep)
-  set error_b = "$&error"
   if abs(error) < 2e-6
     break
   end
-end
-let level_error = v(fb) - 1.13 * v(in)
-if $round = 0
-  if level_error < 0
-    break
-  end
-else
-  if abs(level_error) < 2e-4
-    break
-  end
-  if level_error > 0
-    set level_low = $level
+  if error > 0
+    set trim_low = $trim
   else
-    set level_high = $level
+    set trim_high = $trim
   end
-end
-let level_next = ($level_low + $level_high) / 2
-set level = "$&level_next"
-let round_next = $round + 1
-set round = "$&round_next"
 end
 let servo_error_uv = (v(in) - v(rep)) * 1e6
-let level_error_mv = level_error * 1e3
+let level_error_mv = (v(fb) - 1.13 * v(in)) * 1e3
 echo "servo_error_uv = $&servo_error_uv"
 echo "level_error_mv = $&level_error_mv"
-if abs(servo_error_uv) > 100 or level_error_mv > 1 or (level_error_mv < -1 and $level > 0.31)
+if abs(servo_error_uv) > 100
   echo "error: the bench servo has not settled"
   quit 1
 end

@@ -4,7 +4,7 @@ onepeak datasheet
 onepeak is the receive front end of an analog RF-over-fiber remote radio chip
 on IHP SG13G2. It takes the current of a photodiode and drives a
 back-terminated, AC-coupled 50 ohm load with 49 dBohm of transimpedance, flat
-to beyond 8.8 GHz at every corner, from one 2.5 V supply at 28.5 mW (tt). It
+to beyond 8.6 GHz at every corner, from one 2.5 V supply at 28.5 mW (tt). It
 is a single-ended, inductor-less shunt-feedback TIA whose input HBT runs at
 its minimum-noise current density, held there by a cancellation loop that
 also removes the DC photocurrent. A supply filter on chip feeds the
@@ -13,16 +13,19 @@ photodiode's cathode.
 .. code-block:: text
 
     vcc ───┬────────────────┬──────────────────┬──────────────────┐
-           R_L 180 ohm      │                  │                  │
-           ├── c2 ───────── Q3 (follower,      PMOS mirror        onepeak_bias ◄── iref (100 uA)
-           │                │   8 units)       from pref           pref, cas, bias_ef, iop
-    cas ── Q2 (4 units)     ├── follower ═ fb ─┬─ R_BT 50 ohm ─ out ─┤├─ 50 ohm
-           │                tail (8 units)     │
-           e2 ◄── bleed 1.2 mA, e2 clamp,      │
-           │      5 kohm hold to erep          │
+           R_L 180 ohm      40 ohm             │                  │
+           ├── c2 ─ 2.5 kohm ∥ 1 pF ─┐         PMOS mirror        onepeak_bias ◄── iref (100 uA)
+           │                follower_base ─ Q3 (follower,         pref, cas, bias_ef, iop
+           │                    │              8 units)
+           │          shift NMOS ◄── level ◄── onepeak_servo (fb / 1.13 against low-pass(in))
+    cas ── Q2 (4 units)         ├── follower ═ fb ─┬─ R_BT 50 ohm ─ out ─┤├─ 50 ohm
+           │                tail (8 units)         │
+           e2 ◄── bleed 1.2 mA, e2 clamp,          │
+           │      5 kohm hold to erep              │
      in ── Q1 (8 units) ◄── R_F 660 ohm ∥ C_F 10 fF
-     ├── pull-up 8.8 kohm from vcc
-     ├── sink (8 units, 750 ohm each) ◄─ 6 kohm ◄─ ctl ◄─ op-amp ◄─ low-pass(in), low-pass(rep)
+     ├── pull-up 2.97 kohm from vcc
+     ├── onepeak_limiter (two clamp units, driven once fb falls 0.24 V)
+     ├── sink (8 units, 890 ohm each) ◄─ 6 kohm ◄─ ctl ◄─ op-amp ◄─ low-pass(in), low-pass(rep)
      photodiode                                                    Qrep (4 units, 2-unit cascode) ─ rep
      │
      vpd ◄── onepeak_photodiode_filter (100 ohm from vcc, 10 pF to gnd)
@@ -34,12 +37,19 @@ Qrep, four units at Q1's density fed half of Q1's current (1.6 mA), sets the
 base voltage that the cancellation loop holds Q1 to, so the sink takes the
 DC photocurrent, the pull-up's current and whatever R_F carries. The bleed
 feeds 1.2 mA of Q1's 3.2 mA into e2, which leaves 2.0 mA for Q2 and R_L. A
-5 kohm hold ties e2 to erep, its replica in Qrep's cascode. The photodiode's
-cathode sits on vpd, which onepeak_photodiode_filter feeds from vcc through
-100 ohm with 10 pF to gnd, a corner near 160 MHz. onepeak_core (Q1, Q2, R_L,
-Q3 and its tail, R_F, C_F, R_BT, the pull-up, Qrep, the sink and the PMOS
-mirror) is drawn and extracted. The bias cell, the op-amp, the two
-low-passes and the photodiode filter are schematics.
+5 kohm hold ties e2 to erep, its replica in Qrep's cascode. A slow servo
+(onepeak_servo, about 50 kHz) holds V(fb) at 1.13 times V(in) by drawing
+current through a 2.5 kohm rppd between c2 and the follower's bases, so R_F
+carries about 0.16 mA at every corner and the pull-up most of the sink's
+standing current. The follower's collectors sit on a 40 ohm rppd from vcc.
+An input limiter (onepeak_limiter) takes a photocurrent step that outruns the
+cancellation loop from in once fb falls 0.24 V under its operating point.
+The photodiode's cathode sits on vpd, which onepeak_photodiode_filter feeds
+from vcc through 100 ohm with 10 pF to gnd, a corner near 160 MHz.
+onepeak_core (Q1, Q2, R_L, the level shift and its NMOS, Q3 with its tail
+and collector rppd, R_F, C_F, R_BT, the pull-up, Qrep, the sink and the PMOS
+mirror) is drawn and extracted. The bias cell, the op-amp, the servo, the
+limiter, the two low-passes and the photodiode filter are schematics.
 
 Pins
 ----
@@ -67,8 +77,8 @@ Pins
        photocurrent
    * - out
      - output
-     - 1.279 V at tt, 27 C, no mismatch
-     - 1.079 V (slow_cold) to 1.482 V (fast_hot), AC-coupled into 50 ohm
+     - 0.946 V at tt, 27 C, no mismatch
+     - 0.880 V (fast_hot) to 1.016 V (slow_cold), AC-coupled into 50 ohm
    * - iref
      - input
      - 1.066 V at tt, 27 C
@@ -81,8 +91,8 @@ Pins
 
 The DC levels with no photocurrent are from `signoff sim
 signoff/onepeak.toml op --corner CORNER --samples 0 --at ipd=0` at each
-named corner, at that corner's supply and temperature with no mismatch,
-extracted core. vpd at 2 mA is from the op testbench's photodiode_bias runs
+named corner on the quieter-sink design, at that corner's supply and
+temperature with no mismatch, extracted core. vpd at 2 mA is from the op testbench's photodiode_bias runs
 of the reference run (see Results), same view.
 
 Operating conditions

@@ -2,20 +2,23 @@
 
 onepeak is the receive front end of an analog RF-over-fiber remote radio chip on IHP SG13G2. It takes the current of a photodiode (150 fF, 20 ohm, 0 to 2 mA DC) and drives a back-terminated, AC-coupled 50 ohm load with 49 dBohm of transimpedance, flat from below 1 MHz to beyond 8.8 GHz, from 2.5 V +-5 % over -40 to 85 C, in 28.5 mW at tt. Its core is drawn and extracted, and the figures below are those of the extracted core inside the whole circuit, except where a column says schematic.
 
-It is a single-ended, inductor-less shunt-feedback TIA. Q1 (8 unit npn13G2) with a 4-unit common-base cascode and a 180 ohm rppd load drives an 8-unit emitter follower, and R_F and the 50 ohm back termination both hang from the follower's output. A PMOS current source bleeds 1.2 mA of Q1's 3.2 mA into the cascode's emitter, which lets R_L be large for loop gain while Q2 keeps enough current under the HD3 tone. Q1 is biased at its minimum-noise collector current density j_opt, which the jopt testbench finds by a swept .noise of Q1 in its real input network: a copy of Q1 (Qrep, the bias device, 4 units at Q1's density, cascoded to Q1's Vce) is fed half of Q1's current from the same PMOS mirror, and a slow cancellation loop (a two-stage Miller op-amp and two RC low-passes) moves an 8-unit degenerated npn sink at the input until Q1's base voltage equals Qrep's. The sink also takes the DC photocurrent, so Q1 stays at its density whatever the supply, temperature and photocurrent, and an 8.8 kohm pull-up from vcc keeps the sink's standing current up at slow_cold. The photodiode's cathode hangs from vpd, a 100 ohm and 10 pF filter on chip, which keeps supply ripple off the junction. Every cell finds its own operating point: no cell reads a testbench parameter, and a deck that holds only the supply, the reference, the photodiode and the load converges at every corner and in every mismatch sample.
+It is a single-ended, inductor-less shunt-feedback TIA. Q1 (8 unit npn13G2) with a 4-unit common-base cascode and a 180 ohm rppd load drives an 8-unit emitter follower, and R_F and the 50 ohm back termination both hang from the follower's output. A PMOS current source bleeds 1.2 mA of Q1's 3.2 mA into the cascode's emitter, which lets R_L be large for loop gain while Q2 keeps enough current under the HD3 tone. Q1 is biased at its minimum-noise collector current density j_opt, which the jopt testbench finds by a swept .noise of Q1 in its real input network: a copy of Q1 (Qrep, the bias device, 4 units at Q1's density, cascoded to Q1's Vce) is fed half of Q1's current from the same PMOS mirror, and a slow cancellation loop (a two-stage Miller op-amp and two RC low-passes) moves an 8-unit degenerated npn sink at the input until Q1's base voltage equals Qrep's. The sink also takes the DC photocurrent, so Q1 stays at its density whatever the supply, temperature and photocurrent. A third, slower loop (onepeak_servo) holds V(fb) at 1.13 times V(in) through a level shift between c2 and the follower's bases, so R_F carries only about 0.16 mA whatever the supply and temperature, and a 2.97 kohm pull-up from vcc carries most of the sink's standing current, 0.6 to 0.9 mA at every corner. The sink's transconductance then hardly follows its current, and its 890 ohm units are quieter than the lighter core's. An input limiter (onepeak_limiter) takes a photocurrent step that outruns the cancellation loop from in once fb leaves the range that the HD3 tone uses, so Q1 and Q2 stay out of deep saturation. The photodiode's cathode hangs from vpd, a 100 ohm and 10 pF filter on chip, which keeps supply ripple off the junction. Every cell finds its own operating point: no cell reads a testbench parameter, and a deck that holds only the supply, the reference, the photodiode and the load converges at every corner and in every mismatch sample.
 
 ```
- vcc ───┬───────────────┬──────────────────┬──────────────────┐
-        R_L 180 ohm     │                  │                  │
-        ├── c2 ──────── Q3 (follower,      PMOS mirror        onepeak_bias ◄── iref (100 uA)
-        │               │   8 units)       from pref           pref, cas, bias_ef, iop
- cas ── Q2 (4 units)    ├── follower ═ fb ─┬─ R_BT 50 ohm ─ out ─┤├─ 50 ohm
-        │               tail (8 units)     │
+ vcc ───┬───────────────┬──────────────────┬───────────────────┐
+        R_L 180 ohm     40 ohm             │                   │
+        ├── c2 ─ 2.5 kohm ∥ 1 pF ─┐        PMOS mirror         onepeak_bias ◄── iref (100 uA)
+        │                follower_base ─ Q3 (follower, 8 units)  pref, cas, bias_ef, iop
+        │                    │             │
+        │          shift NMOS ◄── level ◄── onepeak_servo: fb / 1.13 against low-pass(in)
+ cas ── Q2 (4 units)         ├── follower ═ fb ─┬─ R_BT 50 ohm ─ out ─┤├─ 50 ohm
+        │               tail (8 units)          │
         e2 ◄── bleed 1.2 mA, e2 clamp, e2 hold to erep
-        │                                  │
+        │                                       │
   in ── Q1 (8 units) ◄── R_F 660 ohm ∥ C_F 10 fF
-  │ ◄── pull-up 8.8 kohm from vcc
-  ├── sink (8 units, 750 ohm each) ◄─ ctl ◄─ op-amp ◄─ low-pass(in), low-pass(rep)
+  │ ◄── pull-up 2.97 kohm from vcc
+  │ ◄── onepeak_limiter: clamp units, on once fb falls 0.24 V under its operating point
+  ├── sink (8 units, 890 ohm each) ◄─ ctl ◄─ op-amp ◄─ low-pass(in), low-pass(rep)
   photodiode ◄── vpd                                   Qrep (4 units, 2-unit cascode) ─ rep
 
  vcc ── 100 ohm ──┬── vpd (photodiode filter)
@@ -26,14 +29,16 @@ It is a single-ended, inductor-less shunt-feedback TIA. Q1 (8 unit npn13G2) with
 
 | cell | ports | contents |
 |---|---|---|
-| onepeak_core (drawn) | vcc gnd in out cas bias_ef pref rep ctl follower fb | Q1, Q2, R_L, Q3 and its tail, R_F with C_F, R_BT, the PMOS mirror from pref (bleed into e2, Qrep's feed), the e2 clamp and the e2 hold, Qrep with its cascode and helper follower, the sink with its ctl filter, the pull-up into in, cas decoupling |
+| onepeak_core (drawn) | vcc gnd in out cas bias_ef pref rep ctl follower fb level | Q1, Q2, R_L, the level shift from c2 to the follower's bases with its NMOS, Q3 on a 40 ohm collector rppd and its tail, R_F with C_F, R_BT, the PMOS mirror from pref (bleed into e2, Qrep's feed), the e2 clamp and the e2 hold, Qrep with its cascode and helper follower, the sink with its ctl filter, the pull-up into in, cas decoupling |
 | onepeak_bias | vcc gnd iref cas bias_ef pref iop | degenerated npn13G2 mirror from iref; sinks pref (200 uA) and iop (20 uA), makes cas (2 Vbe + 0.37 V) and bias_ef (replica of one tail unit) |
-| onepeak_opamp | vcc gnd inp inn out ibias | two-stage Miller op-amp, sg13_hv, PMOS input pair, 6.1 pF cmim with a nulling rppd, 50 kohm output load |
+| onepeak_opamp | vcc gnd inp inn out ibias | two-stage Miller op-amp, sg13_hv, PMOS input pair, 5.1 pF cmim with a nulling rppd, 50 kohm output load |
+| onepeak_servo | vcc gnd fb in level pref | slow servo, about 50 kHz: a degenerated PMOS pair compares fb through a 13 and 100 kohm divider with the low-pass copy of in, and a 7.3 pF integrator sets the gate of the core's shift NMOS |
+| onepeak_limiter | vcc gnd in fb rep pref | input limiter: a sense unit compares fb with rep shifted up by one Vbe, and a PMOS mirror drives two clamp units that take the photocurrent from in once fb falls 0.24 V under its operating point |
 | onepeak_lowpass | a b gnd | 12 kohm rppd and 0.73 pF cmim, one on in and one on rep |
 | onepeak_photodiode_filter | vcc gnd vpd | 100 ohm rppd from vcc and 10 pF of cmim to gnd; vpd is the photodiode's cathode |
-| onepeak_open, onepeak | vcc gnd in out iref vpd (onepeak_open adds follower fb opamp_out ctl) | the five blocks, with estimated wire loads on cas, rep, ctl and vpd; onepeak_open leaves both loops open for the loop testbenches, onepeak closes them |
+| onepeak_open, onepeak | vcc gnd in out iref vpd (onepeak_open adds follower fb opamp_out ctl servo_out level) | the seven blocks, with estimated wire loads on cas, rep, ctl, vpd, level and the limiter's branches of in and fb; onepeak_open leaves the shunt loop, the cancellation loop and the servo open for the loop testbenches, onepeak closes them |
 
-The photodiode testbench model is in benches/photodiode.spice (cathode at vpd, anode at in). The core's layout (layout/onepeak_core.py, 121.8 x 105.1 um) puts Q1 and Qrep in one common-centroid array of two rows with dummy units at their ends, the sink, R_F, C_F and the pull-up beside Q1 at the input, and the follower with its tail on the output side.
+The photodiode testbench model is in benches/photodiode.spice (cathode at vpd, anode at in). The core's layout (layout/onepeak_core.py, 121.8 x 109.9 um) puts Q1 and Qrep in one common-centroid array of two rows with dummy units at their ends, the sink, R_F, C_F and the pull-up beside Q1 at the input, the follower with its tail and its collector rppd on the output side, and the shift capacitor, NMOS and resistors beside the MIM capacitors.
 
 ![onepeak_core layout](doc/onepeak_core_layout.png)
 
@@ -111,7 +116,7 @@ The set-up makes a Python virtual environment in build/venv from requirements.tx
 
 signoff is the project's sign-off tool and must be installed. `signoff run signoff/onepeak_core.toml` checks the drawn core (DRC, LVS, extraction) and runs the core testbench on its extracted netlist at every corner. `signoff run signoff/onepeak.toml` runs every testbench at the five corners of the specification with the extracted core, with fixed-seed mismatch where a row asks for it, holds each figure to its limit, and plants the faults of tests/faults in a copy to show that a row catches each. The last line of either is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is the project's one list of what is not met or not built yet; the model's HD3 agreement (out of reach, with its three attempts) and the tool's view label are there now.
 
-The model bench alone, at one corner, is `signoff sim signoff/onepeak.toml model --corner tt` (it exits 1 where model_hd3 is unmet). The user deck, benches/user.spice, shows how to instantiate onepeak: a supply, the reference, the photodiode from vpd and the load, with no solver start or option of its own. Other targets: `make hd3_schematic` runs the hd3 testbench over mismatch on the schematic core at every corner, `make cin_sweep` records the upper -3 dB frequency at slow_hot against capacitance added at in, `make crossed` runs the block testbenches and the whole circuit's op and ac at ten corners that cross the locked ones (results in doc/design_notes.rst, Crossed corners), `make two_tone` runs the two-tone transient (150 uA at 2.40 and 2.41 GHz over 1 mA) at tt and slow_hot, about an hour, and `make plots` remakes the datasheet's PNGs in doc/ from their own runs.
+The model bench alone, at one corner, is `signoff sim signoff/onepeak.toml model --corner tt` (it exits 1 where model_hd3 is unmet). The user deck, benches/user.spice, shows how to instantiate onepeak: a supply, the reference, the photodiode from vpd and the load, with no solver start or option of its own. A transient that steps the photocurrent by a milliampere or more within a few ns must limit ngspice's step to 0.25 ns or less through the edge (the fourth argument of `tran`), as benches/overload.spice does. With the 2 ns steps that the other transient testbenches take, ngspice stops 2 to 5 ns into such an edge at 85 C on a timestep too small in a Q1 or Q2 unit; it is a stall of the solver, not of the circuit (doc/design_notes.rst, Recovery from overload). Other targets: `make hd3_schematic` runs the hd3 testbench over mismatch on the schematic core at every corner, `make cin_sweep` records the upper -3 dB frequency at slow_hot against capacitance added at in, `make crossed` runs the block testbenches and the whole circuit's op and ac at ten corners that cross the locked ones (results in doc/design_notes.rst, Crossed corners), `make two_tone` runs the two-tone transient (150 uA at 2.40 and 2.41 GHz over 1 mA) at tt and slow_hot, about an hour, and `make plots` remakes the datasheet's PNGs in doc/ from their own runs.
 
 ## Files
 
