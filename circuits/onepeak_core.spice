@@ -88,10 +88,11 @@ xrbt fb out gnd rppd w=6u l=0.89u
 * fingers keep the extracted mirror at 15 devices: as fingers of 5 um its
 * operating point at fast_hot and 2 mA would not converge.
 xmdiode pref pref vcc vcc sg13_hv_pmos w=20u l=0.5u ng=1
-* bleed into e2, 1.2 mA, so Q2 and R_L carry 2.0 mA
+* bleed into e2, 1.02 mA in six 17 um fingers, so Q2 and R_L carry 2.2 mA
 * With 1.4 mA the tone drove Q2 down to 0.22 mA at its trough in the mismatch
-* sample where Q1 ran 10 % low, and HD3 there read -42.8 dBc at slow_hot.
-xmbleed e2 pref vcc vcc sg13_hv_pmos w=120u l=0.5u ng=6
+* sample where Q1 ran 10 % low, and HD3 there read -42.8 dBc at slow_hot. With
+* 1.2 mA and the level shift, the worst extracted sample read -44.7 dBc there.
+xmbleed e2 pref vcc vcc sg13_hv_pmos w=102u l=0.5u ng=6
 * e2 clamp, two diodes, about 1.55 V at 85 C
 * Without it the bleed lifts e2 towards vcc whenever Q1 carries less than the
 * bleed (start-up, and the first Newton steps), and Q1's self-heating runs away.

@@ -20,7 +20,7 @@ photodiode's cathode.
            │          shift NMOS ◄── level ◄── onepeak_servo (fb / 1.13 against low-pass(in))
     cas ── Q2 (4 units)         ├── follower ═ fb ─┬─ R_BT 50 ohm ─ out ─┤├─ 50 ohm
            │                tail (8 units)         │
-           e2 ◄── bleed 1.2 mA, e2 clamp,          │
+           e2 ◄── bleed 1.0 mA, e2 clamp,          │
            │      5 kohm hold to erep              │
      in ── Q1 (8 units) ◄── R_F 660 ohm ∥ C_F 10 fF
      ├── pull-up 2.97 kohm from vcc
@@ -36,7 +36,7 @@ output pin, and the 50 ohm load sits behind an off-chip coupling capacitor.
 Qrep, four units at Q1's density fed half of Q1's current (1.6 mA), sets the
 base voltage that the cancellation loop holds Q1 to, so the sink takes the
 DC photocurrent, the pull-up's current and whatever R_F carries. The bleed
-feeds 1.2 mA of Q1's 3.2 mA into e2, which leaves 2.0 mA for Q2 and R_L. A
+feeds 1.0 mA of Q1's 3.2 mA into e2, which leaves 2.2 mA for Q2 and R_L. A
 5 kohm hold ties e2 to erep, its replica in Qrep's cascode. A slow servo
 (onepeak_servo, about 50 kHz) holds V(fb) at 1.13 times V(in) by drawing
 current through a 2.5 kohm rppd between c2 and the follower's bases, so R_F

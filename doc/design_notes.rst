@@ -926,6 +926,16 @@ mismatch samples at slow_hot is -46.75 dBc on the schematic; the samples are
 new dice, since the devices added before the follower shift every draw after
 them, and that sample has Q1 13 % under its target.
 
+**The bleed went to 1.0 mA.** In the first extracted run of the kept design
+(`signoff run signoff/onepeak.toml`, stopped once its hd3 runs were in) one
+sample at slow_hot read -44.68 dBc against hd3_margin's -46 dBc, a sample in
+which Q1 ran low and Q2 starved under the tone, as in the lighter core's
+attempt 4. The bleed is now 1.02 mA (six 17 um fingers), which gives Q2
+0.2 mA more in every sample and R_L 36 mV more drop. On the schematic the
+nominal HD3 went from -51.14 to -51.72 dBc at slow_hot and from -54.81 to
+-55.44 dBc at slow_cold, and the servo still draws 10 uA of shift current at
+slow_cold.
+
 The figures of the kept design on the extracted core are in the README, from
 its `make signoff` run. The noise_goal row stays unmet in signoff/pending
 with its best figure; its three recorded attempts (doc/attempts) are the

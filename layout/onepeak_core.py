@@ -48,7 +48,7 @@ SHIFT_MOS = (20.0, 1.0, 4)  # w, l, ng
 R_COLLECTOR = (12.0, 1.6)
 PMOS_L = 0.5
 RAIL = 1.2  # mirror source rail, Metal1 to Metal3
-PMOS = [("diode", 20.0, 1), ("bleed", 120.0, 6), ("feed", 160.0, 8)]
+PMOS = [("diode", 20.0, 1), ("bleed", 102.0, 6), ("feed", 160.0, 8)]
 
 assert sum(row.count("Q") for row in ARRAY) == Q1_UNITS
 assert sum(row.count("R") for row in ARRAY) == QREP_UNITS

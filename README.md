@@ -2,7 +2,7 @@
 
 onepeak is the receive front end of an analog RF-over-fiber remote radio chip on IHP SG13G2. It takes the current of a photodiode (150 fF, 20 ohm, 0 to 2 mA DC) and drives a back-terminated, AC-coupled 50 ohm load with 49 dBohm of transimpedance, flat from below 1 MHz to beyond 8.8 GHz, from 2.5 V +-5 % over -40 to 85 C, in 28.5 mW at tt. Its core is drawn and extracted, and the figures below are those of the extracted core inside the whole circuit, except where a column says schematic.
 
-It is a single-ended, inductor-less shunt-feedback TIA. Q1 (8 unit npn13G2) with a 4-unit common-base cascode and a 180 ohm rppd load drives an 8-unit emitter follower, and R_F and the 50 ohm back termination both hang from the follower's output. A PMOS current source bleeds 1.2 mA of Q1's 3.2 mA into the cascode's emitter, which lets R_L be large for loop gain while Q2 keeps enough current under the HD3 tone. Q1 is biased at its minimum-noise collector current density j_opt, which the jopt testbench finds by a swept .noise of Q1 in its real input network: a copy of Q1 (Qrep, the bias device, 4 units at Q1's density, cascoded to Q1's Vce) is fed half of Q1's current from the same PMOS mirror, and a slow cancellation loop (a two-stage Miller op-amp and two RC low-passes) moves an 8-unit degenerated npn sink at the input until Q1's base voltage equals Qrep's. The sink also takes the DC photocurrent, so Q1 stays at its density whatever the supply, temperature and photocurrent. A third, slower loop (onepeak_servo) holds V(fb) at 1.13 times V(in) through a level shift between c2 and the follower's bases, so R_F carries only about 0.16 mA whatever the supply and temperature, and a 2.97 kohm pull-up from vcc carries most of the sink's standing current, 0.6 to 0.9 mA at every corner. The sink's transconductance then hardly follows its current, and its 890 ohm units are quieter than the lighter core's. An input limiter (onepeak_limiter) takes a photocurrent step that outruns the cancellation loop from in once fb leaves the range that the HD3 tone uses, so Q1 and Q2 stay out of deep saturation. The photodiode's cathode hangs from vpd, a 100 ohm and 10 pF filter on chip, which keeps supply ripple off the junction. Every cell finds its own operating point: no cell reads a testbench parameter, and a deck that holds only the supply, the reference, the photodiode and the load converges at every corner and in every mismatch sample.
+It is a single-ended, inductor-less shunt-feedback TIA. Q1 (8 unit npn13G2) with a 4-unit common-base cascode and a 180 ohm rppd load drives an 8-unit emitter follower, and R_F and the 50 ohm back termination both hang from the follower's output. A PMOS current source bleeds 1.0 mA of Q1's 3.2 mA into the cascode's emitter, which lets R_L be large for loop gain while Q2 keeps enough current under the HD3 tone. Q1 is biased at its minimum-noise collector current density j_opt, which the jopt testbench finds by a swept .noise of Q1 in its real input network: a copy of Q1 (Qrep, the bias device, 4 units at Q1's density, cascoded to Q1's Vce) is fed half of Q1's current from the same PMOS mirror, and a slow cancellation loop (a two-stage Miller op-amp and two RC low-passes) moves an 8-unit degenerated npn sink at the input until Q1's base voltage equals Qrep's. The sink also takes the DC photocurrent, so Q1 stays at its density whatever the supply, temperature and photocurrent. A third, slower loop (onepeak_servo) holds V(fb) at 1.13 times V(in) through a level shift between c2 and the follower's bases, so R_F carries only about 0.16 mA whatever the supply and temperature, and a 2.97 kohm pull-up from vcc carries most of the sink's standing current, 0.6 to 0.9 mA at every corner. The sink's transconductance then hardly follows its current, and its 890 ohm units are quieter than the lighter core's. An input limiter (onepeak_limiter) takes a photocurrent step that outruns the cancellation loop from in once fb leaves the range that the HD3 tone uses, so Q1 and Q2 stay out of deep saturation. The photodiode's cathode hangs from vpd, a 100 ohm and 10 pF filter on chip, which keeps supply ripple off the junction. Every cell finds its own operating point: no cell reads a testbench parameter, and a deck that holds only the supply, the reference, the photodiode and the load converges at every corner and in every mismatch sample.
 
 ```
  vcc ───┬───────────────┬──────────────────┬───────────────────┐
@@ -13,7 +13,7 @@ It is a single-ended, inductor-less shunt-feedback TIA. Q1 (8 unit npn13G2) with
         │          shift NMOS ◄── level ◄── onepeak_servo: fb / 1.13 against low-pass(in)
  cas ── Q2 (4 units)         ├── follower ═ fb ─┬─ R_BT 50 ohm ─ out ─┤├─ 50 ohm
         │               tail (8 units)          │
-        e2 ◄── bleed 1.2 mA, e2 clamp, e2 hold to erep
+        e2 ◄── bleed 1.0 mA, e2 clamp, e2 hold to erep
         │                                       │
   in ── Q1 (8 units) ◄── R_F 660 ohm ∥ C_F 10 fF
   │ ◄── pull-up 2.97 kohm from vcc
