@@ -36,9 +36,7 @@ option gear
 * unit. It is a stall of the solver, not an oscillation: with steps of 50 ps the
 * same circuit runs through, and no node changes direction more than once.
 save in
-foreach unit a b c d
-  save @q.xdut.xopen.xcore.xq2{$unit}.qnpn13g2[vbe] @q.xdut.xopen.xcore.xq2{$unit}.qnpn13g2[vbc]
-end
+save xdut.xopen.xcore.c2 xdut.xopen.xcore.e2
 tran 0.25n $&t_stop 0 0.25n
 
 let last = length(time) - 1
@@ -83,14 +81,10 @@ let settle_off_us = (last_off - t_off) / 1u
 let in_peak_v = vecmax(window_on * v(in))
 let in_dip_v = vecmin(v(in) + 10 * (1 - window_off))
 
-* least internal Vce of Q2's units
-let q2_vce_min_v = 10
-foreach unit a b c d
-  let vce_unit = @q.xdut.xopen.xcore.xq2{$unit}.qnpn13g2[vbe] - @q.xdut.xopen.xcore.xq2{$unit}.qnpn13g2[vbc]
-  if vecmin(vce_unit) < q2_vce_min_v
-    let q2_vce_min_v = vecmin(vce_unit)
-  end
-end
+* least Vce of Q2 at its terminals
+* The extracted core's parallel units lose their instance names, so the units'
+* internal Vce cannot be probed there.
+let q2_vce_min_v = vecmin(v(xdut.xopen.xcore.c2) - v(xdut.xopen.xcore.e2))
 
 print settle_on_us settle_off_us in_peak_v in_dip_v q2_vce_min_v
 .endc
