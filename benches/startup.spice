@@ -16,9 +16,10 @@ set num_threads=1
 
 option gear
 save in xdut.xopen.rep
-* Steps of 2 ns at most: with 5 ns a cascode unit stopped the transient on a timestep
-* too small during the ramp, at slow_hot and 2 mA with the op-amp's inputs swapped.
-tran 2n 40u 0 2n
+* Steps of 0.25 ns at most. With 2 ns, the quieter-sink design's extracted core
+* stopped the transient at slow_hot with 2 mA on a timestep too small in a tail
+* unit, 0.38 us into the ramp, the solver stall of the overload testbench.
+tran 0.25n 40u 0 0.25n
 let final = v(in)[length(v(in)) - 1]
 let outside = abs(v(in) - final) gt 2e-3
 let last_outside = vecmax(outside * time)

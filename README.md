@@ -44,55 +44,61 @@ The photodiode testbench model is in benches/photodiode.spice (cathode at vpd, a
 
 ## Results
 
-The datasheet, doc/datasheet.rst, holds every row with its limit, typical and worst figure and the view and run that made it, with the pins, operating conditions, output offset, HD2, return loss, power at each corner, noise contributors, the behavioural model's figures and the plots. The summary below is from one `make signoff` run on the committed design: the extracted core (capacitance only) in the whole circuit, the other four blocks schematic. Typical is tt, 2.5 V, 27 C; worst is the worst of the five corners, at 0 and 2 mA where the row asks for both.
+The datasheet, doc/datasheet.rst, still gives most figures of the lighter core, from its reference run on commit 3d8f4a7, and says so where it does. The summary below is from the .ci/run of commit 948c48b on a fresh clone (`make test`: the extracted core, capacitance only, in the whole circuit, the other blocks schematic). Typical is tt, 2.5 V, 27 C; worst is the worst of the five corners, at 0 and 2 mA where the row asks for both. That run ended red: the start-up testbench stopped at slow_hot with 2 mA on a timestep too small, and the planted sink fault was not caught (see signoff/pending). The start-up testbench now takes steps of 0.25 ns at most, with which the same run at slow_hot and 2 mA settles in 1.03 us (`signoff sim signoff/onepeak.toml startup --corner slow_hot --at ipd=0.002`); the whole of CI has not been run on that change.
 
 | figure | limit | tt | worst (where) |
 |---|---|---|---|
-| transimpedance at 1 GHz into 50 ohm, .ac | >= 46 dBohm | 49.30 | 48.76 (fast_hot, 2 mA) |
-| transimpedance in a transient, 1 GHz, 100 uA | >= 46 dBohm | 49.30 | 48.76 (fast_hot) |
-| upper -3 dB frequency | >= 6 GHz | 10.82 | 8.89 (slow_hot, 2 mA) |
-| peaking | <= 1.5 dB | 1.03 | 1.15 (fast_hot, 2 mA) |
-| lower -3 dB frequency | <= 20 MHz | 0.54 | 0.66 (fast_cold, 2 mA) |
-| average input noise, 20 MHz to 6 GHz | <= 25 pA/rtHz (18 stretch) | 14.18 | 16.68 (fast_hot) |
-| HD3, 300 uA at 1 GHz over 1 mA | <= -40 dBc | -54.31 | -51.56 (slow_hot) |
-| transimpedance change, 0 to 2 mA | <= 1 dB | 0.006 | 0.011 (slow_hot) |
-| supply power, no photocurrent | <= 60 mW | 28.54 | tt only |
-| largest HBT Vce at 2.625 V, 85 C | <= 1.6 V | 1.39 | 1.41 (ff process) |
+| transimpedance at 1 GHz into 50 ohm, .ac | >= 46 dBohm | 49.19 | 48.61 (fast_hot, 2 mA) |
+| transimpedance in a transient, 1 GHz, 100 uA | >= 46 dBohm | 49.19 | 48.62 (fast_hot) |
+| upper -3 dB frequency | >= 6 GHz | 10.54 | 8.56 (slow_hot, 2 mA) |
+| peaking | <= 1.5 dB | 1.12 | 1.24 (fast_hot, 2 mA) |
+| lower -3 dB frequency | <= 20 MHz | 0.54 | 0.63 (fast_hot, 2 mA) |
+| average input noise, 20 MHz to 6 GHz | <= 25 pA/rtHz (18 stretch) | 13.41 | 15.07 (fast_hot) |
+| HD3, 300 uA at 1 GHz over 1 mA | <= -40 dBc | -52.95 | -50.04 (slow_hot) |
+| transimpedance change, 0 to 2 mA | <= 1 dB | 0.006 | 0.010 (slow_hot) |
+| supply power, no photocurrent | <= 60 mW | 28.41 | 28.41 (tt) |
+| largest HBT Vce at 2.625 V, 85 C | <= 1.6 V | 1.529 | 1.557 (ff process, 0 and 2 mA) |
 | .ac against S-parameters converted to the photodiode | <= 0.3 dB | 0.065 | 0.072 (fast_hot) |
-| shunt loop phase margin | >= 45 deg | 82.6 | 81.3 (slow_cold, 0 mA) |
-| cancellation loop phase margin | >= 60 deg | 83.9 | 82.8 (fast_cold, 2 mA) |
-| start-up settling after a 1 us supply ramp | <= 20 us | 1.43 | 1.81 (slow_hot, 0 mA) |
-| transimpedance at 1 GHz, 16 mismatch samples | >= 46 dBohm | 49.15 (least) | tt only |
-| output DC level, 16 mismatch samples (reported) | no limit | 1282.5 mV mean, 93.6 mV at 3 sigma | tt only |
-| model against transistors, transimpedance at 1 GHz | <= 0.5 dB | 0.15 | 0.16 (fast_cold) |
-| IM3, 150 uA tones at 2.40 and 2.41 GHz (model) | <= -45 dBc (stretch) | -59.78 | -57.93 (slow_hot) |
-| transimpedance of the core alone at 1 GHz (signoff/onepeak_core.toml) | >= 46 dBohm | 49.32 | 48.77 (fast_hot, 2 mA) |
+| shunt loop phase margin | >= 45 deg | 70.4 | 68.5 (slow_cold, 0 mA) |
+| cancellation loop phase margin | >= 60 deg | 78.4 | 75.9 (fast_cold, 2 mA) |
+| start-up settling after a 1 us supply ramp | <= 20 us | see above | stopped at slow_hot, 2 mA, with 2 ns steps |
+| transimpedance at 1 GHz, 16 mismatch samples | >= 46 dBohm | 49.08 (least) | tt only |
+| model against transistors, transimpedance at 1 GHz | <= 0.5 dB | 0.16 | 0.18 (fast_hot) |
+| IM3, 150 uA tones at 2.40 and 2.41 GHz (model) | <= -45 dBc (stretch) | -57.73 | -55.79 (slow_hot) |
+| transimpedance of the core alone at 1 GHz (signoff/onepeak_core.toml) | >= 46 dBohm | 49.22 | 48.64 (fast_hot, 2 mA) |
 
 The project's own rows, in the same run, over 16 fixed-seed mismatch samples at each of the five corners where a row has samples:
 
 | row | limit | worst (where) |
 |---|---|---|
-| transimpedance at 1 GHz over mismatch | >= 46 dBohm | 48.60 (fast_hot) |
-| transimpedance at 1 GHz in a deck written as a user would (user_deck) | >= 46 dBohm | 48.60 (fast_hot) |
-| HD3 over mismatch | <= -40 dBc | -49.37 (slow_hot) |
-| HD3 over mismatch, 6 dB inside the limit (hd3_margin) | <= -46 dBc | -49.37 (slow_hot) |
-| Q1's swing under the HD3 tone over its standing current | <= 50 % | 38.4 (slow_cold) |
-| standing sink current, no photocurrent | >= 0.2 mA | 0.300 (slow_cold) |
-| peaking over mismatch | <= 1.5 dB | 1.07 (fast_hot) |
-| base current of Qrep's cascode over its current | <= 1 % | 0.38 (slow_hot) |
-| least internal Vce of a sink unit, 2 mA, 2.625 V, 85 C | >= 0.4 V | 0.431 (tt process) |
-| reverse bias across the photodiode at 2 mA (photodiode_bias) | >= 1 V | 1.218 (slow_cold) |
-| V(in) - V(rep) after start-up, 0 and 2 mA | within +-5 mV | 0.69 (slow_hot, 2 mA) |
-| bias density against j_opt (tt) | within +-15 % | -9.8 |
-| supply power at tt, no photocurrent (power_light) | <= 30 mW | 28.54 |
-| largest gain from vcc to the load, 1 MHz to 6 GHz (psrr, stretch) | <= -10 dB | -10.81 (slow_hot, 2 mA, at 6 GHz) |
-| model's HD3 less the hd3 testbench's, 300 uA at 1 GHz | within +-1.5 dB | -2.06 (slow_hot), -1.85 (slow_cold), unmet |
+| transimpedance at 1 GHz over mismatch | >= 46 dBohm | 48.49 (fast_hot, sample 8) |
+| transimpedance at 1 GHz in a deck written as a user would (user_deck) | >= 46 dBohm | 48.48 (fast_hot, sample 8) |
+| HD3 over mismatch | <= -40 dBc | -46.16 (slow_hot, sample 8) |
+| HD3 over mismatch, 6 dB inside the limit (hd3_margin) | <= -46 dBc | -46.16 (slow_hot, sample 8) |
+| Q1's swing under the HD3 tone over its standing current | <= 50 % | 43.3 (slow_cold, sample 8) |
+| standing sink current, no photocurrent | >= 0.2 mA | 0.483 (slow_cold, sample 3) |
+| peaking over mismatch | <= 1.5 dB | 1.17 (fast_cold, sample 8) |
+| base current of Qrep's cascode over its current | <= 1 % | 0.39 (slow_hot, sample 13) |
+| least internal Vce of a sink unit, 2 mA, 2.625 V, 85 C | >= 0.4 V | 0.417 (slow_cold, 2 mA) |
+| reverse bias across the photodiode at 2 mA (photodiode_bias) | >= 1 V | 1.218 (slow_cold, 2 mA) |
+| bias density against j_opt (tt) | within +-15 % | -11.1 (tt) |
+| supply power at tt, no photocurrent (power_light) | <= 30 mW | 28.41 (tt) |
+| loop gain with 2 mA over that without, as crossovers (loop_tracking) | <= 1.25 | 1.216 (slow_hot) |
+| phase margin of the fb servo (servo_loop_pm) | >= 60 deg | 79.6 (fast_cold, 0 mA) |
+| cancellation loop phase margin at 1 mA (dc_loop_pm_1ma) | >= 60 deg | 76.1 (fast_cold, 1 mA) |
+| peaking at 1 mA (peaking_1ma) | <= 1.5 dB | 1.18 (fast_hot, 1 mA) |
+| upper -3 dB frequency at 1 mA (f_high_1ma) | >= 6 GHz | 8.59 (slow_hot, 1 mA) |
+| recovery after a 0 to 2 mA step in 10 ns (overload_on) | <= 5 us | 2.64 (slow_hot) |
+| recovery after a 2 mA to 0 step in 10 ns (overload_off) | <= 5 us | 1.07 (slow_hot) |
+| average input noise, held where the dummy mode stays near 17 (noise_goal) | <= 12 pA/rtHz | 15.07 (fast_hot) |
+| largest gain from vcc to the load, 1 MHz to 6 GHz (psrr, stretch) | <= -10 dB | -9.35 (slow_hot, 2 mA) |
+| model's HD3 less the hd3 testbench's, 300 uA at 1 GHz | within +-1.5 dB | -2.20 (slow_hot) |
 
-The behavioural model (onepeak/model.py, fitted at each corner by the model bench, onepeak/fit.py, from block testbenches on the extracted core) agrees with the transistors on transimpedance at 1 GHz within 0.16 dB, but its HD3 reads 0.7 to 2.1 dB under the hd3 testbench's, more than 1.5 dB at slow_hot and slow_cold, and its IM3 is optimistic too (doc/datasheet.rst, Linearity). The row model_hd3 stays unmet after three recorded attempts (doc/attempts, and doc/design_notes.rst, Model).
+The behavioural model (onepeak/model.py, fitted at each corner by the model bench, onepeak/fit.py, from block testbenches on the extracted core) agrees with the transistors on transimpedance at 1 GHz within 0.18 dB, but its HD3 reads up to 2.2 dB under the hd3 testbench's (slow_hot), and its IM3 is optimistic too (doc/datasheet.rst, Linearity). The row model_hd3 stays unmet after three recorded attempts (doc/attempts, and doc/design_notes.rst, Model).
 
 signoff's own table of this run (build/signoff/onepeak/spec/table.md) marks every row "on the schematic"; each run's netlist holds onepeak_core as extracted by Magic, and signoff/pending keeps that as a tool item.
 
-Schematic against extracted core, for the figures that the layout moves most. The schematic figures come from `make hd3_schematic` and `make cin_sweep`; the extracted figures from the run above and `make cin_sweep`.
+Schematic against extracted core on the lighter core, before the quieter sink, for the figures that the layout moves most. The schematic figures come from `make hd3_schematic` and `make cin_sweep`; the extracted figures from the run above and `make cin_sweep`.
 
 | figure | schematic core | extracted core |
 |---|---|---|
@@ -112,7 +118,7 @@ Two commands do everything, from a clone with IHP SG13G2 under $PDK_ROOT, ngspic
     make          # set-up, the core's layout, then the whole circuit at tt: every whole-circuit testbench and jopt
     make test     # set-up, pytest, the core's layout, signoff run on both configurations, then signoff/pending
 
-The set-up makes a Python virtual environment in build/venv from requirements.txt (numpy, scipy, scikit-rf, matplotlib, pytest). `make layout` draws build/gds/onepeak_core.gds, which is never committed. .ci/run calls `make test`; on a fresh clone of commit cf33568, with an empty HOME and the shared folder beside it, it passed in 17 min (1016 s) on 8 cores, and its values.csv gave every figure in the tables above to the printed digit.
+The set-up makes a Python virtual environment in build/venv from requirements.txt (numpy, scipy, scikit-rf, matplotlib, pytest). `make layout` draws build/gds/onepeak_core.gds, which is never committed. .ci/run calls `make test`; on a fresh clone of commit 948c48b, with an empty HOME and the shared folder beside it, it ran for 24.5 min (1470 s) on 8 cores and ended red, for the reasons under Results.
 
 signoff is the project's sign-off tool and must be installed. `signoff run signoff/onepeak_core.toml` checks the drawn core (DRC, LVS, extraction) and runs the core testbench on its extracted netlist at every corner. `signoff run signoff/onepeak.toml` runs every testbench at the five corners of the specification with the extracted core, with fixed-seed mismatch where a row asks for it, holds each figure to its limit, and plants the faults of tests/faults in a copy to show that a row catches each. The last line of either is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is the project's one list of what is not met or not built yet; the model's HD3 agreement (out of reach, with its three attempts) and the tool's view label are there now.
 
