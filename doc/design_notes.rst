@@ -937,7 +937,7 @@ nominal HD3 went from -51.14 to -51.72 dBc at slow_hot and from -54.81 to
 slow_cold.
 
 The figures of the kept design on the extracted core are in the README, from
-its `make signoff` run. The noise_goal row stays unmet in signoff/pending
+the .ci/run of commit 948c48b. The noise_goal row stays unmet in signoff/pending
 with its best figure; its three recorded attempts (doc/attempts) are the
 plan's point, the passive tracking shift and the servo.
 
@@ -965,7 +965,11 @@ internal Vbc nears zero. An input limiter
 (onepeak_limiter) keeps Q1 and Q2 out of deep saturation, but with 2 ns
 steps some runs at 85 C still stopped while the limiter came in, so the
 overload testbench takes steps of at most 0.25 ns. A user's transient with
-photocurrent edges of a few ns needs the same (README, Use).
+photocurrent edges of a few ns needs the same (README, Use). The start-up
+testbench met the same stall at slow_hot with 2 mA in the .ci/run of commit
+948c48b, 0.38 us into the supply ramp in a tail unit, and now takes 0.25 ns
+steps too; at slow_hot with 2 mA it then settles in 1.03 us (one `signoff
+sim` run, 9 minutes).
 
 **The limiter** compares fb with rep, the DC copy of V(in) that carries no
 signal, shifted up by one Vbe at 1 uA. The sense unit conducts once fb falls
