@@ -231,7 +231,7 @@ def _least_return_loss_db(freq, reflection):
     return float(np.min(-measure.db(reflection[band])))
 
 
-def _loop(folder, name):
+def _loop_margins(folder, name, suffix=""):
     voltage_run = _plot(folder, f"{name}_voltage.raw", "ac analysis")
     current_run = _plot(folder, f"{name}_current.raw", "ac analysis")
     freq = measure.real_axis(_vector(voltage_run, "frequency"), "frequency")
@@ -239,9 +239,13 @@ def _loop(folder, name):
     if current_freq.shape != freq.shape or not np.allclose(current_freq, freq, rtol=1e-9):
         raise BenchError("the voltage and current injection runs have different grids")
     gain = measure.double_injection_loop_gain(
-        _vector(voltage_run, "v_driver"), _vector(voltage_run, "v_load"),
-        _vector(current_run, "i_load"))
-    margins = measure.loop_margins(freq, gain)
+        _vector(voltage_run, f"v_driver{suffix}"), _vector(voltage_run, f"v_load{suffix}"),
+        _vector(current_run, f"i_load{suffix}"))
+    return freq, measure.loop_margins(freq, gain)
+
+
+def _loop(folder, name):
+    freq, margins = _loop_margins(folder, name)
 
     _figure("pm_deg", margins.phase_margin_deg)
     if margins.gain_margin_db is None:
@@ -270,18 +274,9 @@ def servo_loop(folder):
 
 
 def loop_tracking(folder):
-    voltage_run = _plot(folder, "loop_tracking_voltage.raw", "ac analysis")
-    current_run = _plot(folder, "loop_tracking_current.raw", "ac analysis")
-    freq = measure.real_axis(_vector(voltage_run, "frequency"), "frequency")
-    current_freq = measure.real_axis(_vector(current_run, "frequency"), "frequency")
-    if current_freq.shape != freq.shape or not np.allclose(current_freq, freq, rtol=1e-9):
-        raise BenchError("the voltage and current injection runs have different grids")
     unity = {}
     for copy in ("dark", "lit"):
-        gain = measure.double_injection_loop_gain(
-            _vector(voltage_run, f"v_driver_{copy}"), _vector(voltage_run, f"v_load_{copy}"),
-            _vector(current_run, f"i_load_{copy}"))
-        margins = measure.loop_margins(freq, gain)
+        _, margins = _loop_margins(folder, "loop_tracking", f"_{copy}")
         unity[copy] = margins.unity_hz
         _figure(f"{copy}_unity_mhz", margins.unity_hz / 1e6)
         _figure(f"{copy}_pm_deg", margins.phase_margin_deg)
