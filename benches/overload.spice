@@ -30,14 +30,14 @@ let t_hold = 10u
 let t_off = t_on + t_edge + t_hold
 let t_stop = t_off + t_edge + t_hold
 
-option gear
-* Steps of 0.25 ns at most. With the 2 ns of the start-up testbench ngspice stops
-* 2 to 5 ns into the rising edge at 85 C, on a timestep too small in a Q1 or Q2
-* unit. It is a stall of the solver, not an oscillation: with steps of 50 ps the
-* same circuit runs through, and no node changes direction more than once.
+* Truncation error held at its true size (trtol=1, default 7). With the default,
+* ngspice stops 2 to 5 ns into the rising edge at 85 C on a timestep too small in
+* a Q1 or Q2 unit, a stall of the solver: with steps of 50 ps the same circuit
+* runs through, and no node changes direction more than once.
+option gear trtol=1
 save in
 save xdut.xopen.xcore.c2 xdut.xopen.xcore.e2
-tran 0.25n $&t_stop 0 0.25n
+tran 2n $&t_stop 0 2n
 
 let last = length(time) - 1
 let t_end = time[last]

@@ -14,12 +14,18 @@ rload load 0 50
 .control
 set num_threads=1
 
-option gear
+* trtol=1 as in the overload testbench. With the default the extracted core stopped
+* 0.38 us into the ramp at slow_hot with 2 mA, on a timestep too small in a tail unit.
+option gear trtol=1
 save in xdut.xopen.rep
-* Steps of 0.25 ns at most. With 2 ns, the quieter-sink design's extracted core
-* stopped the transient at slow_hot with 2 mA on a timestep too small in a tail
-* unit, 0.38 us into the ramp, the solver stall of the overload testbench.
-tran 0.25n 40u 0 0.25n
+tran 2n 40u 0 2n
+
+* A stopped transient still leaves vectors to measure.
+let t_end = time[length(time) - 1]
+if t_end < 40u - 1n
+  echo "error: the transient stopped at $&t_end s"
+  quit 1
+end
 let final = v(in)[length(v(in)) - 1]
 let outside = abs(v(in) - final) gt 2e-3
 let last_outside = vecmax(outside * time)

@@ -936,6 +936,24 @@ nominal HD3 went from -51.14 to -51.72 dBc at slow_hot and from -54.81 to
 -55.44 dBc at slow_cold, and the servo still draws 10 uA of shift current at
 slow_cold.
 
+**The planted sink fault that was not caught.** With the sink's emitter rppd
+a third of their length (337 ohm), the loop_tracking testbench with a dark
+and a lit copy in one deck lost its operating point at slow_cold and
+fast_hot, so the row gave no value and signoff counted the fault as not
+caught. Each copy alone found its operating point at slow_cold, so the
+testbench now runs one copy and lights it between the two pairs of AC runs.
+The patched core then reads 1.29 to 1.38 at tt, slow_hot and fast_cold, but
+its operating point at 2 mA is still lost at slow_cold and fast_hot (gmin of
+100 pS helped at slow_cold only), and the op testbench loses it at fast_hot
+too, although a DC sweep of the photocurrent from zero reaches it. The case
+stays in, listed in signoff/pending. A second sink slip, the emitter rppd at
+the kit's 0.5 um minimum width (1780 ohm), saturates the sink at 2 mA: on
+the patched, extracted core sink_vce reads 0.09 V at slow_hot and 0.16 V at
+fast_hot (`signoff sim` op runs), and that fault is planted against sink_vce.
+Slips in the limiter (its reference current or mirror ten times too large,
+the sense resistor on in) moved HD3 at slow_hot by 0.6 dB at most, and the
+reference PMOS's gate on gnd lost the operating point.
+
 The figures of the kept design on the extracted core are in the README, from
 the .ci/run of commit 948c48b. The noise_goal row stays unmet in signoff/pending
 with its best figure; its three recorded attempts (doc/attempts) are the
@@ -964,12 +982,21 @@ with a Gummel-Poon Q1 the stop moved to Q2. The stops cluster where Q1's
 internal Vbc nears zero. An input limiter
 (onepeak_limiter) keeps Q1 and Q2 out of deep saturation, but with 2 ns
 steps some runs at 85 C still stopped while the limiter came in, so the
-overload testbench takes steps of at most 0.25 ns. A user's transient with
-photocurrent edges of a few ns needs the same (README, Use). The start-up
+overload testbench first took steps of at most 0.25 ns. The start-up
 testbench met the same stall at slow_hot with 2 mA in the .ci/run of commit
-948c48b, 0.38 us into the supply ramp in a tail unit, and now takes 0.25 ns
-steps too; at slow_hot with 2 mA it then settles in 1.03 us (one `signoff
-sim` run, 9 minutes).
+948c48b, 0.38 us into the supply ramp in a tail unit, and took 0.25 ns steps
+too, 9 minutes a run. The landing CI of commit 4518879, with these runs in
+the spec and again in a planted fault, took 71 minutes.
+
+The stall goes away with the truncation error held at its estimated size
+(`option trtol=1`, against ngspice's default of 7): the step then shrinks
+ahead of the edge instead of after a failed Newton solve. Both testbenches now
+take 2 ns steps with trtol=1. Run on the extracted core's decks of the two
+CI runs above at all five corners, the start-up figures (settling time and
+V(in) less V(rep), at 0 and 2 mA) agree with the 0.25 ns runs within one
+2 ns step and 0.1 uV, and the overload figures within 3 ns, in 50 to 73 s a
+run against 250 to 545 s. A user's transient with photocurrent edges of a
+few ns needs the same option, or steps of 0.25 ns (README, Use).
 
 **The limiter** compares fb with rep, the DC copy of V(in) that carries no
 signal, shifted up by one Vbe at 1 uA. The sense unit conducts once fb falls

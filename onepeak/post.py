@@ -231,7 +231,7 @@ def _least_return_loss_db(freq, reflection):
     return float(np.min(-measure.db(reflection[band])))
 
 
-def _loop_margins(folder, name, suffix=""):
+def _loop_margins(folder, name):
     voltage_run = _plot(folder, f"{name}_voltage.raw", "ac analysis")
     current_run = _plot(folder, f"{name}_current.raw", "ac analysis")
     freq = measure.real_axis(_vector(voltage_run, "frequency"), "frequency")
@@ -239,8 +239,8 @@ def _loop_margins(folder, name, suffix=""):
     if current_freq.shape != freq.shape or not np.allclose(current_freq, freq, rtol=1e-9):
         raise BenchError("the voltage and current injection runs have different grids")
     gain = measure.double_injection_loop_gain(
-        _vector(voltage_run, f"v_driver{suffix}"), _vector(voltage_run, f"v_load{suffix}"),
-        _vector(current_run, f"i_load{suffix}"))
+        _vector(voltage_run, "v_driver"), _vector(voltage_run, "v_load"),
+        _vector(current_run, "i_load"))
     return freq, measure.loop_margins(freq, gain)
 
 
@@ -275,11 +275,11 @@ def servo_loop(folder):
 
 def loop_tracking(folder):
     unity = {}
-    for copy in ("dark", "lit"):
-        _, margins = _loop_margins(folder, "loop_tracking", f"_{copy}")
-        unity[copy] = margins.unity_hz
-        _figure(f"{copy}_unity_mhz", margins.unity_hz / 1e6)
-        _figure(f"{copy}_pm_deg", margins.phase_margin_deg)
+    for light in ("dark", "lit"):
+        _, margins = _loop_margins(folder, f"loop_tracking_{light}")
+        unity[light] = margins.unity_hz
+        _figure(f"{light}_unity_mhz", margins.unity_hz / 1e6)
+        _figure(f"{light}_pm_deg", margins.phase_margin_deg)
     _figure("crossover_ratio", unity["lit"] / unity["dark"])
 
 

@@ -122,7 +122,7 @@ The set-up makes a Python virtual environment in build/venv from requirements.tx
 
 signoff is the project's sign-off tool and must be installed. `signoff run signoff/onepeak_core.toml` checks the drawn core (DRC, LVS, extraction) and runs the core testbench on its extracted netlist at every corner. `signoff run signoff/onepeak.toml` runs every testbench at the five corners of the specification with the extracted core, with fixed-seed mismatch where a row asks for it, holds each figure to its limit, and plants the faults of tests/faults in a copy to show that a row catches each. The last line of either is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is the project's one list of what is not met or not built yet; the model's HD3 agreement (out of reach, with its three attempts) and the tool's view label are there now.
 
-The model bench alone, at one corner, is `signoff sim signoff/onepeak.toml model --corner tt` (it exits 1 where model_hd3 is unmet). The user deck, benches/user.spice, shows how to instantiate onepeak: a supply, the reference, the photodiode from vpd and the load, with no solver start or option of its own. A transient that steps the photocurrent by a milliampere or more within a few ns must limit ngspice's step to 0.25 ns or less through the edge (the fourth argument of `tran`), as benches/overload.spice does. With the 2 ns steps that the other transient testbenches take, ngspice stops 2 to 5 ns into such an edge at 85 C on a timestep too small in a Q1 or Q2 unit; it is a stall of the solver, not of the circuit (doc/design_notes.rst, Recovery from overload). Other targets: `make hd3_schematic` runs the hd3 testbench over mismatch on the schematic core at every corner, `make cin_sweep` records the upper -3 dB frequency at slow_hot against capacitance added at in, `make crossed` runs the block testbenches and the whole circuit's op and ac at ten corners that cross the locked ones (results in doc/design_notes.rst, Crossed corners), `make two_tone` runs the two-tone transient (150 uA at 2.40 and 2.41 GHz over 1 mA) at tt and slow_hot, about an hour, and `make plots` remakes the datasheet's PNGs in doc/ from their own runs.
+The model bench alone, at one corner, is `signoff sim signoff/onepeak.toml model --corner tt` (it exits 1 where model_hd3 is unmet). The user deck, benches/user.spice, shows how to instantiate onepeak: a supply, the reference, the photodiode from vpd and the load, with no solver start or option of its own. A transient that steps the photocurrent by a milliampere or more within a few ns, or ramps the supply, must set `option trtol=1` (as benches/overload.spice and benches/startup.spice do) or limit ngspice's step to 0.25 ns. With the default trtol and 2 ns steps, ngspice stops 2 to 5 ns into such an edge at 85 C on a timestep too small in a Q1 or Q2 unit; it is a stall of the solver, not of the circuit (doc/design_notes.rst, Recovery from overload). Other targets: `make hd3_schematic` runs the hd3 testbench over mismatch on the schematic core at every corner, `make cin_sweep` records the upper -3 dB frequency at slow_hot against capacitance added at in, `make crossed` runs the block testbenches and the whole circuit's op and ac at ten corners that cross the locked ones (results in doc/design_notes.rst, Crossed corners), `make two_tone` runs the two-tone transient (150 uA at 2.40 and 2.41 GHz over 1 mA) at tt and slow_hot, about an hour, and `make plots` remakes the datasheet's PNGs in doc/ from their own runs.
 
 ## Files
 
