@@ -4,7 +4,7 @@ onepeak datasheet
 onepeak is the receive front end of an analog RF-over-fiber remote radio chip
 on IHP SG13G2. It takes the current of a photodiode and drives a
 back-terminated, AC-coupled 50 ohm load with 49 dBohm of transimpedance, flat
-to beyond 8.5 GHz at every corner, from one 2.5 V supply at 28.5 mW (tt). It
+to beyond 8.5 GHz at every corner, from one 2.5 V supply at 28.4 mW (tt). It
 is a single-ended, inductor-less shunt-feedback TIA whose input HBT runs at
 its minimum-noise current density, held there by a cancellation loop that
 also removes the DC photocurrent. A supply filter on chip feeds the
@@ -132,19 +132,18 @@ There is no trim. The output offset below is untrimmed.
 Results
 -------
 
-The tables from here on, except Noise, the two-tone run and Layout, are
-still those of the lighter core, before the quieter sink: the figures are
-from one `make signoff` run on commit 3d8f4a7, the design that this
-datasheet described then (`signoff run` on signoff/onepeak_core.toml,
-then on signoff/onepeak.toml), read from its spec/values.csv and run logs.
-This is the reference run that the sections below name. Every transistor
-figure is from the whole circuit with onepeak_core extracted by Magic
-(capacitance only) and the other four cells as schematics. signoff's table
-labels these rows "on the schematic", a fault of the tool that the project's
-pending list records as view_label. "Model" marks a figure of the behavioural
-model, fitted at the same corner from block testbenches on the same
-extracted core. Worst is the worst of the five corners, and tt is the worse
-of 0 and 2 mA of photocurrent where the row asks for both.
+Every figure from here on, except the two-tone run and where a paragraph
+names another run, is from the .ci/run of commit 883b8ce on a fresh clone
+(`signoff run` on signoff/onepeak_core.toml, then on signoff/onepeak.toml),
+read from its spec/values.csv and run logs. This is the reference run that
+the sections below name. Every transistor figure is from the whole circuit
+with onepeak_core extracted by Magic (capacitance only) and the other cells
+as schematics. signoff's table labels these rows "on the schematic", a fault
+of the tool that the project's pending list records as view_label. "Model"
+marks a figure of the behavioural model, fitted at the same corner from
+block testbenches on the same extracted core. Worst is the worst of the five
+corners, and tt is the worse of 0 and 2 mA of photocurrent where the row
+asks for both.
 
 .. list-table::
    :header-rows: 1
@@ -158,62 +157,62 @@ of 0 and 2 mA of photocurrent where the row asks for both.
      - view
    * - transimpedance in a transient, 1 GHz, 100 uA over 1 mA
      - >= 46
-     - 49.30
-     - 48.76 (fast_hot)
+     - 49.19
+     - 48.62 (fast_hot)
      - dBohm
      - extracted
    * - transimpedance at 1 GHz into 50 ohm, .ac
      - >= 46
-     - 49.30
-     - 48.76 (fast_hot, 2 mA)
+     - 49.19
+     - 48.61 (fast_hot, 2 mA)
      - dBohm
      - extracted
    * - upper -3 dB frequency
      - >= 6
-     - 10.82
-     - 8.89 (slow_hot, 2 mA)
+     - 10.54
+     - 8.56 (slow_hot, 2 mA)
      - GHz
      - extracted
    * - peaking, 1 MHz to 50 GHz
      - <= 1.5
-     - 1.03
-     - 1.15 (fast_hot, 2 mA)
+     - 1.12
+     - 1.24 (fast_hot, 2 mA)
      - dB
      - extracted
    * - lower -3 dB frequency
      - <= 20
      - 0.54
-     - 0.66 (fast_cold, 2 mA)
+     - 0.63 (fast_hot, 2 mA)
      - MHz
      - extracted
    * - average input noise, 20 MHz to 6 GHz, no photocurrent
      - <= 25 (18 stretch)
-     - 14.18
-     - 16.68 (fast_hot)
+     - 13.41
+     - 15.07 (fast_hot)
      - pA/rtHz
      - extracted
    * - HD3, 300 uA at 1 GHz over 1 mA
      - <= -40
-     - -54.31
-     - -51.56 (slow_hot)
+     - -52.95
+     - -50.04 (slow_hot)
      - dBc
      - extracted
    * - transimpedance change, 0 to 2 mA
      - <= 1
      - 0.006
-     - 0.011 (slow_hot)
+     - 0.010 (slow_hot)
      - dB
      - extracted
    * - supply power, no photocurrent
      - <= 60
-     - 28.54
+     - 28.41
      - tt only
      - mW
      - extracted
    * - largest HBT Vce, 2.625 V, 85 C
      - <= 1.6
-     - 1.390
-     - 1.412 (fast process, 0 and 2 mA)
+     - 1.529
+     - 1.557 (fast process, 0 mA)
      - V
      - extracted
    * - .ac against S-parameters converted to the photodiode
@@ -224,44 +223,44 @@ of 0 and 2 mA of photocurrent where the row asks for both.
      - extracted
    * - model against transistors, transimpedance at 1 GHz
      - <= 0.5
-     - 0.154
-     - 0.161 (fast_cold)
+     - 0.157
+     - 0.176 (fast_hot)
      - dB
      - model, extracted
    * - shunt loop phase margin
      - >= 45
-     - 82.6
-     - 81.3 (slow_cold, 0 mA)
+     - 70.4
+     - 68.5 (slow_cold, 0 mA)
      - deg
      - extracted
    * - cancellation loop phase margin
      - >= 60
-     - 83.9
-     - 82.8 (fast_cold, 2 mA)
+     - 78.4
+     - 75.9 (fast_cold, 2 mA)
      - deg
      - extracted
    * - start-up settling after a 1 us supply ramp
      - <= 20
-     - 1.43
-     - 1.81 (slow_hot, 0 mA)
+     - 1.23
+     - 1.71 (slow_hot, 0 mA)
      - us
      - extracted
    * - transimpedance at 1 GHz, 16 mismatch samples
      - >= 46
-     - 49.15 (least)
+     - 49.08 (least)
      - tt only
      - dBohm
      - extracted
    * - IM3, 150 uA tones at 2.40 and 2.41 GHz over 1 mA (stretch)
      - <= -45
-     - -59.78
-     - -57.93 (slow_hot)
+     - -57.73
+     - -55.79 (slow_hot)
      - dBc
      - model
    * - transimpedance of the core alone at 1 GHz (onepeak_core.toml)
      - >= 46
-     - 49.32
-     - 48.77 (fast_hot, 2 mA)
+     - 49.22
+     - 48.64 (fast_hot, 2 mA)
      - dBohm
      - extracted
 
@@ -278,48 +277,48 @@ samples at each of the five corners where the row has samples:
      - view
    * - bias density against j_opt (jopt_density, tt)
      - +-15 %
-     - -9.8 %
+     - -11.1 %
      - extracted
    * - HD3 over mismatch (hd3_mismatch)
      - <= -40 dBc
-     - -49.37 dBc (slow_hot)
+     - -46.16 dBc (slow_hot)
      - extracted
    * - HD3 over mismatch, 6 dB inside the specification (hd3_margin)
      - <= -46 dBc
-     - -49.37 dBc (slow_hot)
+     - -46.16 dBc (slow_hot)
      - extracted
    * - Q1's swing under the HD3 tone (q1_swing)
      - <= 50 %
-     - 38.4 % (slow_cold)
+     - 43.3 % (slow_cold)
      - extracted
    * - standing sink current, no photocurrent (sink_mismatch)
      - >= 0.2 mA
-     - 0.300 mA (slow_cold)
+     - 0.483 mA (slow_cold)
      - extracted
    * - transimpedance at 1 GHz over mismatch (zt_mismatch_corners)
      - >= 46 dBohm
-     - 48.60 dBohm (fast_hot)
+     - 48.49 dBohm (fast_hot)
      - extracted
    * - peaking over mismatch (peaking_mismatch)
      - <= 1.5 dB
-     - 1.07 dB (fast_hot)
+     - 1.17 dB (fast_cold)
      - extracted
    * - V(in) - V(rep) after start-up, 0 and 2 mA (startup_bias)
      - +-5 mV
-     - 0.69 mV (slow_hot, 2 mA)
+     - 0.70 mV (slow_hot, 2 mA)
      - extracted
    * - least internal Vce of a sink unit, 2 mA, 2.625 V, 85 C (sink_vce)
      - >= 0.4 V
-     - 0.431 V (tt process)
+     - 0.417 V (slow process)
      - extracted
    * - base current of Qrep's cascode over its current (qrep_cascode)
      - <= 1 %
-     - 0.38 % (slow_hot)
+     - 0.39 % (slow_hot)
      - extracted
    * - transimpedance at 1 GHz in a deck with only the supply, the
        reference, the photodiode at 1 mA and the load (user_deck)
      - >= 46 dBohm
-     - 48.60 dBohm (fast_hot)
+     - 48.48 dBohm (fast_hot)
      - extracted
    * - reverse bias across the photodiode's junction at 2 mA
        (photodiode_bias)
@@ -329,21 +328,56 @@ samples at each of the five corners where the row has samples:
    * - largest gain from vcc to the load, 1 MHz to 6 GHz, 0 and 2 mA
        (psrr, stretch)
      - <= -10 dB
-     - -10.81 dB (slow_hot, 2 mA)
+     - -9.35 dB (slow_hot, 2 mA), missed
      - extracted
    * - supply power, no photocurrent, tt (power_light)
      - <= 30 mW
-     - 28.54 mW
+     - 28.41 mW
+     - extracted
+   * - cancellation loop gain with 2 mA over that without, as
+       crossovers (loop_tracking)
+     - <= 1.25
+     - 1.216 (slow_hot)
+     - extracted
+   * - phase margin of the fb servo (servo_loop_pm)
+     - >= 60 deg
+     - 79.6 deg (fast_cold, 0 mA)
+     - extracted
+   * - cancellation loop phase margin at 1 mA (dc_loop_pm_1ma)
+     - >= 60 deg
+     - 76.1 deg (fast_cold)
+     - extracted
+   * - peaking at 1 mA (peaking_1ma)
+     - <= 1.5 dB
+     - 1.18 dB (fast_hot)
+     - extracted
+   * - upper -3 dB frequency at 1 mA (f_high_1ma)
+     - >= 6 GHz
+     - 8.59 GHz (slow_hot)
+     - extracted
+   * - recovery after a 0 to 2 mA step in 10 ns (overload_on)
+     - <= 5 us
+     - 2.64 us (slow_hot)
+     - extracted
+   * - recovery after a 2 mA to 0 step in 10 ns (overload_off)
+     - <= 5 us
+     - 1.07 us (slow_hot)
+     - extracted
+   * - average input noise, no photocurrent (noise_goal)
+     - <= 12 pA/rtHz
+     - 15.07 pA/rtHz (fast_hot), unmet and out of reach
      - extracted
    * - model's HD3 less the hd3 testbench's (model_hd3)
      - +-1.5 dB
-     - -2.06 dB (slow_hot) and -1.27 dB at tt, unmet and out of reach
+     - -2.20 dB (slow_hot) and -1.29 dB at tt, unmet and out of reach
      - model, extracted
 
-model_hd3 is the one row not met. The model reads 0.68 to 2.06 dB less HD3
-than the transistors at every corner, more than the row allows at slow_cold
-(1.85 dB) and slow_hot (2.06 dB), and its IM3 is optimistic as well (see
-Linearity). Its three attempts are recorded in the design notes (Model).
+model_hd3 and noise_goal are the rows not met, each after three recorded
+attempts. The model reads 0.78 to 2.20 dB less HD3 than the transistors at
+every corner, more than the row allows at slow_cold (1.57 dB) and slow_hot
+(2.20 dB), and its IM3 is optimistic as well (see Linearity); its attempts are
+in the design notes (Model). noise_goal's are in the design notes (A quieter
+sink), and psrr is a stretch row, printed and gating nothing.
 
 Output offset and levels
 ------------------------
@@ -360,29 +394,30 @@ elsewhere), reference run:
      - 3 sigma
      - least and greatest sample
    * - tt
-     - 1282.5 mV
-     - 93.6 mV
-     - 1208 and 1327 mV
+     - 947.3 mV
+     - 15.0 mV
+     - 939 and 955 mV
    * - slow_cold
-     - 1083.2 mV
-     - 97.8 mV
-     - 1007 and 1130 mV
+     - 1008.4 mV
+     - 68.6 mV
+     - 926 and 1021 mV
    * - slow_hot
-     - 1161.0 mV
-     - 100.8 mV
-     - 1081 and 1208 mV
+     - 902.6 mV
+     - 16.1 mV
+     - 894 and 912 mV
    * - fast_cold
-     - 1397.5 mV
-     - 86.9 mV
-     - 1328 and 1440 mV
+     - 1001.0 mV
+     - 13.6 mV
+     - 994 and 1007 mV
    * - fast_hot
-     - 1484.6 mV
-     - 88.5 mV
-     - 1413 and 1526 mV
+     - 881.1 mV
+     - 15.1 mV
+     - 873 and 890 mV
 
-signoff's table gives the offset row as 1188.9 to 1376.1 mV, which is the
-tt mean less and plus 3 sigma. The load is AC-coupled, so the offset only
-sets the coupling capacitor's bias.
+signoff's table gives the offset row as 932.3 to 962.3 mV, which is the tt
+mean less and plus 3 sigma. The servo holds V(fb), and with it the output,
+at 1.13 times V(in), so the spread is that of V(in). The load is AC-coupled,
+so the offset only sets the coupling capacitor's bias.
 
 Linearity
 ---------
@@ -401,67 +436,67 @@ model figure from the model bench's runs at the same corner, reference run.
      - fast_hot
      - view
    * - HD3, 300 uA at 1 GHz over 1 mA (dBc)
-     - -54.31
-     - -54.77
-     - -51.56
-     - -57.44
-     - -54.33
+     - -52.95
+     - -53.68
+     - -50.04
+     - -56.12
+     - -52.86
      - extracted
    * - HD2, same tone (dBc)
-     - -39.63
-     - -41.01
-     - -37.78
-     - -42.03
-     - -38.70
+     - -38.75
+     - -40.01
+     - -37.01
+     - -41.03
+     - -37.96
      - extracted
    * - HD3, same tone (dBc)
-     - -55.57
-     - -56.62
-     - -53.63
-     - -58.20
-     - -55.01
+     - -54.24
+     - -55.25
+     - -52.24
+     - -56.90
+     - -53.72
      - model
    * - HD2, same tone (dBc)
-     - -38.72
+     - -37.75
+     - -39.38
+     - -35.70
      - -40.33
-     - -36.68
-     - -41.32
-     - -37.65
+     - -36.65
      - model
    * - IM3, 150 uA tones at 2.40 and 2.41 GHz (dBc)
-     - -59.78
-     - -60.74
-     - -57.93
-     - -62.32
-     - -59.29
+     - -57.73
+     - -58.52
+     - -55.79
+     - -60.40
+     - -57.39
      - model
    * - IM2, same tones, larger of f2 - f1 and f1 + f2 (dBc)
-     - -32.17
-     - -33.67
-     - -30.30
-     - -34.77
-     - -31.26
+     - -30.52
+     - -31.89
+     - -28.58
+     - -33.27
+     - -29.72
      - model
    * - input IP3, each tone (mA peak)
-     - 4.68
-     - 4.95
-     - 4.21
-     - 5.42
-     - 4.55
+     - 4.16
+     - 4.36
+     - 3.72
+     - 4.85
+     - 4.08
      - model
    * - SFDR in a 20 MHz channel (dB)
-     - 62.4
-     - 63.7
-     - 61.6
-     - 63.6
-     - 61.4
+     - 62.0
+     - 63.2
+     - 61.1
+     - 63.2
+     - 61.1
      - model
    * - SFDR in 1 Hz (dB Hz^2/3)
-     - 111.1
-     - 112.4
-     - 110.3
-     - 112.2
-     - 110.1
+     - 110.7
+     - 111.9
+     - 109.8
+     - 111.9
+     - 109.7
      - model
 
 The circuit is single-ended, so HD2 is the larger harmonic. No row limits
@@ -488,8 +523,8 @@ Frequency response and return loss
 .. image:: zt_corners.png
 
 The peaking that the rows measure comes from the cancellation loop and lies
-between 2.5 and 3.5 MHz in every run of the ac testbench in the reference
-run (1.03 dB at tt and 1.15 dB at fast_hot, both with 2 mA). Above 1 GHz the
+between 2.45 and 3.38 MHz in every run of the ac testbench in the reference
+run (1.12 dB at tt and 1.24 dB at fast_hot, both with 2 mA). Above 1 GHz the
 response only falls.
 
 Least return loss from 20 MHz to 6 GHz, S-parameter testbench, reference
@@ -505,28 +540,31 @@ run:
      - fast_cold
      - fast_hot
    * - output (out, 50 ohm)
-     - 25.3 dB
-     - 20.8 dB
-     - 19.5 dB
-     - 38.4 dB
-     - 34.4 dB
+     - 21.9 dB
+     - 18.7 dB
+     - 16.6 dB
+     - 30.4 dB
+     - 26.6 dB
    * - input (in, from 50 ohm)
-     - 29.1 dB
-     - 29.5 dB
+     - 18.1 dB
+     - 18.2 dB
+     - 12.4 dB
      - 17.9 dB
-     - 16.7 dB
-     - 27.8 dB
+     - 17.9 dB
 
 The largest gain from vcc to the load between 1 MHz and 6 GHz, with the
-photodiode's cathode on vpd, is -12.03 dB at tt and -10.81 dB at worst
-(slow_hot, 2 mA), in the psrr testbench's runs of the reference run.
+photodiode's cathode on vpd, is -10.34 dB at tt and -9.35 dB at worst
+(slow_hot, 2 mA, near 5.7 GHz), in the psrr testbench's runs of the
+reference run. The stretch row's -10 dB is missed at slow_hot; before the
+quieter sink the worst was -10.81 dB, and the path that grew is not yet
+found.
 
 Power
 -----
 
 Supply power with no photocurrent (`signoff sim signoff/onepeak.toml power
---corner CORNER` at each corner other than tt, extracted core, and the
-reference run at tt):
+--corner CORNER` at each corner other than tt on commit 883b8ce, extracted
+core, and the reference run at tt):
 
 .. list-table::
    :header-rows: 1
@@ -536,11 +574,11 @@ reference run at tt):
      - slow_hot
      - fast_cold
      - fast_hot
-   * - 28.54 mW
-     - 25.55 mW
-     - 25.99 mW
-     - 31.26 mW
-     - 31.76 mW
+   * - 28.41 mW
+     - 26.07 mW
+     - 26.02 mW
+     - 30.95 mW
+     - 30.78 mW
 
 power_light holds the figure at tt to 30 mW. The fast corners draw more than
 that, and no row limits them.
@@ -549,7 +587,7 @@ Noise
 -----
 
 The input-referred noise averages 13.41 pA/rtHz at tt and 15.07 pA/rtHz at
-fast_hot over 20 MHz to 6 GHz (.ci/run of commit 948c48b). It rises below about 200 MHz,
+fast_hot over 20 MHz to 6 GHz (.ci/run of commit 883b8ce, the reference run). It rises below about 200 MHz,
 where the op-amp's, the bias cell's and the ctl resistor's noise reach the
 sink's base, and slowly towards 6 GHz, where Q1's grows. Contributors at tt,
 rms over the same band, input-referred (`signoff sim signoff/onepeak.toml
@@ -631,28 +669,28 @@ the model bench's runs of the reference run:
      - tt
      - slow_hot
    * - A_0 / f_a
-     - 12.23 / 13.3 GHz
-     - 10.94 / 10.7 GHz
+     - 11.65 / 8.21 GHz
+     - 10.40 / 7.00 GHz
    * - C_in (core and photodiode)
-     - 290 fF
-     - 301 fF
+     - 288 fF
+     - 299 fF
    * - R_F / C_F / R_BT
      - 655 ohm / 9.8 fF / 50.2 ohm
      - 723 ohm / 10.7 fF / 53.8 ohm
    * - w_n / Q
-     - 12.1 GHz / 0.61
-     - 9.6 GHz / 0.61
+     - 9.33 GHz / 0.75
+     - 7.67 GHz / 0.73
    * - low corner
-     - 0.48 MHz
-     - 0.34 MHz
+     - 0.56 MHz
+     - 0.43 MHz
    * - g1 / g2 / g3
-     - 76.2 mA/V / 0.594 A/V^2 / 0.054 A/V^3
-     - 63.3 mA/V / 0.415 A/V^2 / 0.040 A/V^3
+     - 76.1 mA/V / 0.594 A/V^2 / 0.055 A/V^3
+     - 63.3 mA/V / 0.415 A/V^2 / 0.041 A/V^3
 
 A(s) is fitted over 0.1 to 3 GHz, and the model's upper -3 dB frequency
-with no photocurrent (10.28 GHz at tt, 8.23 GHz at slow_hot) is 0.55 and
-0.69 GHz under the transistors'. Its first-order low corner does not peak,
-so its peaking stays under 0.04 dB against their 0.88 and 0.76 dB near
+with no photocurrent (9.85 GHz at tt, 7.89 GHz at slow_hot) is 0.71 and
+0.71 GHz under the transistors'. Its first-order low corner does not peak,
+so its peaking stays under 0.05 dB against their 0.95 and 0.78 dB near
 3 MHz. Neither is a row.
 
 Layout
@@ -674,4 +712,5 @@ PMOS mirror above that.
 
 The plots are made by `make plots` (onepeak/plots.py), which says so in each
 PNG's description, from separate `signoff sim` runs of the extracted core at
-the corners that each plot shows.
+the corners that each plot shows; the frequency response, noise, harmonic
+and model plots are from its run on commit 883b8ce.

@@ -955,7 +955,7 @@ the sense resistor on in) moved HD3 at slow_hot by 0.6 dB at most, and the
 reference PMOS's gate on gnd lost the operating point.
 
 The figures of the kept design on the extracted core are in the README, from
-the .ci/run of commit 948c48b. The noise_goal row stays unmet in signoff/pending
+the .ci/run of commit 883b8ce. The noise_goal row stays unmet in signoff/pending
 with its best figure; its three recorded attempts (doc/attempts) are the
 plan's point, the passive tracking shift and the servo.
 

@@ -44,7 +44,7 @@ The photodiode testbench model is in benches/photodiode.spice (cathode at vpd, a
 
 ## Results
 
-The datasheet, doc/datasheet.rst, still gives most figures of the lighter core, from its reference run on commit 3d8f4a7, and says so where it does. The summary below is from the .ci/run of commit 948c48b on a fresh clone (`make test`: the extracted core, capacitance only, in the whole circuit, the other blocks schematic). Typical is tt, 2.5 V, 27 C; worst is the worst of the five corners, at 0 and 2 mA where the row asks for both. That run ended red: the start-up testbench stopped at slow_hot with 2 mA on a timestep too small, and the planted sink fault was not caught (see signoff/pending). The start-up testbench now takes steps of 0.25 ns at most, with which the same run at slow_hot and 2 mA settles in 1.03 us (`signoff sim signoff/onepeak.toml startup --corner slow_hot --at ipd=0.002`); the whole of CI has not been run on that change.
+The summary below, and the datasheet (doc/datasheet.rst), are from the .ci/run of commit 883b8ce on a fresh clone (`make test`: the extracted core, capacitance only, in the whole circuit, the other blocks schematic), which ended SIGNOFF OPEN with model_hd3, noise_goal and one planted sink fault open (see signoff/pending). Typical is tt, 2.5 V, 27 C; worst is the worst of the five corners, at 0 and 2 mA where the row asks for both.
 
 | figure | limit | tt | worst (where) |
 |---|---|---|---|
@@ -57,11 +57,11 @@ The datasheet, doc/datasheet.rst, still gives most figures of the lighter core, 
 | HD3, 300 uA at 1 GHz over 1 mA | <= -40 dBc | -52.95 | -50.04 (slow_hot) |
 | transimpedance change, 0 to 2 mA | <= 1 dB | 0.006 | 0.010 (slow_hot) |
 | supply power, no photocurrent | <= 60 mW | 28.41 | 28.41 (tt) |
-| largest HBT Vce at 2.625 V, 85 C | <= 1.6 V | 1.529 | 1.557 (ff process, 0 and 2 mA) |
+| largest HBT Vce at 2.625 V, 85 C | <= 1.6 V | 1.529 | 1.557 (ff process, 0 mA) |
 | .ac against S-parameters converted to the photodiode | <= 0.3 dB | 0.065 | 0.072 (fast_hot) |
 | shunt loop phase margin | >= 45 deg | 70.4 | 68.5 (slow_cold, 0 mA) |
 | cancellation loop phase margin | >= 60 deg | 78.4 | 75.9 (fast_cold, 2 mA) |
-| start-up settling after a 1 us supply ramp | <= 20 us | see above | stopped at slow_hot, 2 mA, with 2 ns steps |
+| start-up settling after a 1 us supply ramp | <= 20 us | 1.23 | 1.71 (slow_hot, 0 mA) |
 | transimpedance at 1 GHz, 16 mismatch samples | >= 46 dBohm | 49.08 (least) | tt only |
 | model against transistors, transimpedance at 1 GHz | <= 0.5 dB | 0.16 | 0.18 (fast_hot) |
 | IM3, 150 uA tones at 2.40 and 2.41 GHz (model) | <= -45 dBc (stretch) | -57.73 | -55.79 (slow_hot) |
@@ -81,6 +81,7 @@ The project's own rows, in the same run, over 16 fixed-seed mismatch samples at 
 | base current of Qrep's cascode over its current | <= 1 % | 0.39 (slow_hot, sample 13) |
 | least internal Vce of a sink unit, 2 mA, 2.625 V, 85 C | >= 0.4 V | 0.417 (slow_cold, 2 mA) |
 | reverse bias across the photodiode at 2 mA (photodiode_bias) | >= 1 V | 1.218 (slow_cold, 2 mA) |
+| V(in) - V(rep) after start-up, 0 and 2 mA (startup_bias) | within +-5 mV | 0.70 (slow_hot, 2 mA) |
 | bias density against j_opt (tt) | within +-15 % | -11.1 (tt) |
 | supply power at tt, no photocurrent (power_light) | <= 30 mW | 28.41 (tt) |
 | loop gain with 2 mA over that without, as crossovers (loop_tracking) | <= 1.25 | 1.216 (slow_hot) |
@@ -109,7 +110,7 @@ Schematic against extracted core on the lighter core, before the quieter sink, f
 | same with 50 fF added at in | 7.74 GHz | 7.92 GHz |
 | capacitance of the in net | devices only | 25.6 fF of wiring (16.6 fF to gnd, 5.1 fF to rep) |
 
-Mismatch draws follow the device list, so the schematic's and the extracted core's worst samples are not the same die. The jopt testbench (same run, tt) puts j_opt at 7.08 mA/um2 with the sink and the pull-up at the input, and the bias sets the density 9.8 % under it, which costs 0.002 pA/rtHz of the jopt testbench's average noise (14.048 against 14.046).
+Mismatch draws follow the device list, so the schematic's and the extracted core's worst samples are not the same die. In the .ci/run of commit 883b8ce the jopt testbench (tt) puts j_opt at 7.18 mA/um2 with the sink and the pull-up at the input, and the bias sets the density 11.1 % under it, which costs 0.002 pA/rtHz of the jopt testbench's average noise (13.271 against 13.269).
 
 ## Use
 
@@ -118,7 +119,7 @@ Two commands do everything, from a clone with IHP SG13G2 under $PDK_ROOT, ngspic
     make          # set-up, the core's layout, then the whole circuit at tt: every whole-circuit testbench and jopt
     make test     # set-up, pytest, the core's layout, signoff run on both configurations, then signoff/pending
 
-The set-up makes a Python virtual environment in build/venv from requirements.txt (numpy, scipy, scikit-rf, matplotlib, pytest). `make layout` draws build/gds/onepeak_core.gds, which is never committed. .ci/run calls `make test`; on a fresh clone of commit 948c48b, with an empty HOME and the shared folder beside it, it ran for 24.5 min (1470 s) on 8 cores and ended red, for the reasons under Results.
+The set-up makes a Python virtual environment in build/venv from requirements.txt (numpy, scipy, scikit-rf, matplotlib, pytest). `make layout` draws build/gds/onepeak_core.gds, which is never committed. .ci/run calls `make test`; on a fresh clone of commit 883b8ce, with an empty HOME and the shared folder beside it, it ran for 29.2 min (1754 s) on 8 cores and passed (SIGNOFF OPEN, as under Results).
 
 signoff is the project's sign-off tool and must be installed. `signoff run signoff/onepeak_core.toml` checks the drawn core (DRC, LVS, extraction) and runs the core testbench on its extracted netlist at every corner. `signoff run signoff/onepeak.toml` runs every testbench at the five corners of the specification with the extracted core, with fixed-seed mismatch where a row asks for it, holds each figure to its limit, and plants the faults of tests/faults in a copy to show that a row catches each. The last line of either is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is the project's one list of what is not met or not built yet; the model's HD3 agreement (out of reach, with its three attempts) and the tool's view label are there now.
 
