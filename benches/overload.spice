@@ -30,10 +30,11 @@ let t_hold = 10u
 let t_off = t_on + t_edge + t_hold
 let t_stop = t_off + t_edge + t_hold
 
-* Truncation error held at its true size (trtol=1, default 7). With the default,
-* ngspice stops 2 to 5 ns into the rising edge at 85 C on a timestep too small in
-* a Q1 or Q2 unit, a stall of the solver: with steps of 50 ps the same circuit
-* runs through, and no node changes direction more than once.
+* trtol=1 (default 7): the step follows the truncation error estimate without the
+* default's allowance of 7. With the default, ngspice stops 2 to 5 ns into the
+* rising edge at 85 C on a timestep too small in a Q1 or Q2 unit, a stall of the
+* solver: with steps of 50 ps the same circuit runs through, and no node changes
+* direction more than once.
 option gear trtol=1
 save in
 save xdut.xopen.xcore.c2 xdut.xopen.xcore.e2
