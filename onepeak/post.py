@@ -14,6 +14,7 @@ TONE_HZ = 1e9
 SETTLED_PERIODS = 10
 NOISE_BAND_HZ = (20e6, 6e9)
 SPARAM_BAND_HZ = (20e6, 6e9)
+CHANNELS = ("p", "n")
 
 
 class BenchError(Exception):
@@ -244,17 +245,19 @@ def _loop_margins(folder, name):
     return freq, measure.loop_margins(freq, gain)
 
 
-def _loop(folder, name):
+def _loop(folder, name, channel=""):
     freq, margins = _loop_margins(folder, name)
+    tag = f"_{channel}" if channel else ""
+    where = f"channel {channel} " if channel else ""
 
-    _figure("pm_deg", margins.phase_margin_deg)
+    _figure(f"pm{tag}_deg", margins.phase_margin_deg)
     if margins.gain_margin_db is None:
-        print(f"gain margin: the phase stays short of -180 deg up to {freq.max():.3g} Hz")
+        print(f"{where}gain margin: the phase stays short of -180 deg up to {freq.max():.3g} Hz")
     else:
-        _figure("gm_db", margins.gain_margin_db)
-        print(f"phase crossover at {margins.phase_crossover_hz:.4g} Hz")
+        _figure(f"gm{tag}_db", margins.gain_margin_db)
+        print(f"{where}phase crossover at {margins.phase_crossover_hz:.4g} Hz")
     crossings = ", ".join(f"{f:.4g}" for f in margins.unity_crossings_hz)
-    print(f"unity crossings at {crossings} Hz")
+    print(f"{where}unity crossings at {crossings} Hz")
     return margins
 
 
@@ -273,6 +276,23 @@ def servo_loop(folder):
     _figure("unity_khz", margins.unity_hz / 1e3)
 
 
+def _channel_loops(folder, name, unit, scale):
+    phase_margins = []
+    for channel in CHANNELS:
+        margins = _loop(folder, f"{name}_{channel}", channel)
+        _figure(f"unity_{channel}_{unit}", margins.unity_hz / scale)
+        phase_margins.append(margins.phase_margin_deg)
+    _figure("pm_deg", min(phase_margins))
+
+
+def diff_tia_loop(folder):
+    _channel_loops(folder, "diff_tia_loop", "ghz", 1e9)
+
+
+def diff_dc_loop(folder):
+    _channel_loops(folder, "diff_dc_loop", "mhz", 1e6)
+
+
 def loop_tracking(folder):
     unity = {}
     for light in ("dark", "lit"):
@@ -284,10 +304,19 @@ def loop_tracking(folder):
 
 
 def op(folder):
-    plot = _plot(folder, "op.raw", "operating point")
+    _largest_vce(folder, "op.raw", "onepeak", ["vcc", "0", "in", "out", "iref", "vpd"])
+
+
+def diff_op(folder):
+    # dummy mode, so the dummy port is in_n
+    _largest_vce(folder, "diff_op.raw", "onepeak_diff",
+                 ["vcc", "0", "in_p", "in_n", "out_p", "out_n", "iref", "vpd", "in_n"])
+
+
+def _largest_vce(folder, file, top, connections):
+    plot = _plot(folder, file, "operating point")
     cells = netlist.read_cells(sorted(Path("circuits").glob("*.spice")))
-    devices = netlist.flatten(cells, "onepeak", "xdut", ["vcc", "0", "in", "out", "iref", "vpd"],
-                              {"npn13g2"})
+    devices = netlist.flatten(cells, top, "xdut", connections, {"npn13g2"})
     if not devices:
         raise BenchError("no npn13G2 found under the top level")
 
@@ -351,6 +380,9 @@ BENCHES = {
     "dc_loop": dc_loop,
     "servo_loop": servo_loop,
     "loop_tracking": loop_tracking,
+    "diff_op": diff_op,
+    "diff_tia_loop": diff_tia_loop,
+    "diff_dc_loop": diff_dc_loop,
     "two_tone": two_tone,
 }
 

@@ -1,9 +1,11 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 import skrf
-from conftest import printed_figures, write_raw
+from conftest import ROOT, printed_figures, write_raw
 
-from onepeak import measure, post
+from onepeak import measure, netlist, post
 
 
 def run_post(monkeypatch, capsys, folder, bench):
@@ -126,6 +128,69 @@ def test_dc_loop_without_phase_crossover(tmp_path, monkeypatch, capsys):
     assert "gm_db" not in figures
     assert figures["pm_deg"] > 80
     assert figures["unity_mhz"] == pytest.approx(0.5, rel=0.01)
+
+
+def test_diff_tia_loop_takes_the_lesser_channel(tmp_path, monkeypatch, capsys):
+    freq = np.logspace(3, 11, 401)
+    s = 2j * np.pi * freq
+    gains = {}
+    for channel, second_pole in (("p", 7e10), ("n", 2.5e10)):
+        gains[channel] = (40 * (s / 3e5) / (1 + s / 3e5)
+                          / ((1 + s / 1.5e9) * (1 + s / second_pole) * (1 + s / 3e11)))
+        loop_files(tmp_path, f"diff_tia_loop_{channel}", gains[channel])
+    status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "diff_tia_loop")
+    assert status == 0
+    for channel, gain in gains.items():
+        margins = measure.loop_margins(freq, gain)
+        assert figures[f"pm_{channel}_deg"] == pytest.approx(margins.phase_margin_deg, abs=1e-3)
+        assert figures[f"gm_{channel}_db"] == pytest.approx(margins.gain_margin_db, abs=1e-3)
+        assert figures[f"unity_{channel}_ghz"] == pytest.approx(margins.unity_hz / 1e9, rel=1e-6)
+    assert figures["pm_n_deg"] < figures["pm_p_deg"] - 5
+    assert figures["pm_deg"] == figures["pm_n_deg"]
+
+
+def test_diff_dc_loop(tmp_path, monkeypatch, capsys):
+    freq = np.logspace(3, 11, 401)
+    loop_files(tmp_path, "diff_dc_loop_p",
+               1e3 / ((1 + 1j * freq / 6e2) * (1 + 1j * freq / 2e7)))
+    loop_files(tmp_path, "diff_dc_loop_n",
+               1e3 / ((1 + 1j * freq / 5e2) * (1 + 1j * freq / 5e7)))
+    status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "diff_dc_loop")
+    assert status == 0
+    assert "gm_p_db" not in figures and "gm_n_db" not in figures
+    assert figures["unity_p_mhz"] == pytest.approx(0.6, rel=0.02)
+    assert figures["unity_n_mhz"] == pytest.approx(0.5, rel=0.01)
+    assert figures["pm_deg"] == figures["pm_p_deg"] < figures["pm_n_deg"]
+
+    (tmp_path / "diff_dc_loop_n_current.raw").unlink()
+    status, figures, error = run_post(monkeypatch, capsys, tmp_path, "diff_dc_loop")
+    assert status == 1 and "pm_deg" not in figures and "diff_dc_loop_n_current" in error
+
+
+def test_diff_op_covers_both_channels_and_the_bias_cell(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    cells = netlist.read_cells(sorted(Path("circuits").glob("*.spice")))
+    devices = netlist.flatten(cells, "onepeak_diff", "xdut",
+                              ["vcc", "0", "in_p", "in_n", "out_p", "out_n", "iref", "vpd", "in_n"],
+                              {"npn13g2"})
+    paths = {device.path for device in devices}
+    for path in ("xdut.xopen.xcore_p.xq1a", "xdut.xopen.xcore_n.xq1a",
+                 "xdut.xopen.xbias.xqcas", "xdut.xopen.xbranch_n.xqiop"):
+        assert path in paths
+
+    # every node at 0.5 V but the collector of channel n's op-amp bias
+    nodes = {node for device in devices for node in device.nodes if node != "0"}
+    voltages = {f"v({node})": [0.5] for node in sorted(nodes)}
+    voltages["v(xdut.xopen.xbranch_n.ciop)"] = [2.1]
+    write_raw(tmp_path / "diff_op.raw", [("Operating Point", voltages)])
+    status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "diff_op")
+    assert status == 0
+    assert figures["vce_max_v"] == pytest.approx(1.6, abs=1e-9)
+
+    del voltages["v(xdut.xopen.xcore_n.c2)"]
+    write_raw(tmp_path / "diff_op.raw", [("Operating Point", voltages)])
+    status, figures, error = run_post(monkeypatch, capsys, tmp_path, "diff_op")
+    assert status == 1 and not figures and "xcore_n.c2" in error
 
 
 def test_failures_exit_non_zero(tmp_path, monkeypatch, capsys):
