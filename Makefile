@@ -60,6 +60,22 @@ hd3_schematic: setup
 	cat build/hd3_schematic.log; \
 	if grep -qE 'failed|missed|not measured' build/hd3_schematic.log; then failed=1; fi; exit $$failed
 
+# mismatch rows of onepeak_diff at every corner; CI runs each at the corner where it binds
+DIFF_CORNERS := tt slow_cold slow_hot fast_cold fast_hot
+.PHONY: diff_sweep
+diff_sweep: setup layout
+	@rm -f build/diff_sweep.log; mkdir -p build; failed=0; \
+	for corner in $(DIFF_CORNERS); do \
+	  signoff sim $(CONFIG) diff_psrr --corner $$corner --at ipd=0,2e-3 --out build/signoff/diff_sweep_psrr \
+	    > build/diff_sweep_psrr.$$corner.log 2>&1 || { echo "failed: diff_psrr at $$corner" >> build/diff_sweep.log; failed=1; }; \
+	  signoff sim $(CONFIG) diff_balanced --corner $$corner --out build/signoff/diff_sweep_balanced \
+	    > build/diff_sweep_balanced.$$corner.log 2>&1 || { echo "failed: diff_balanced at $$corner" >> build/diff_sweep.log; failed=1; }; \
+	  grep -hE '^row diff_(psrr_mismatch|balanced_hd2),' build/diff_sweep_psrr.$$corner.log build/diff_sweep_balanced.$$corner.log >> build/diff_sweep.log \
+	    || { echo "failed: no mismatch rows at $$corner" >> build/diff_sweep.log; failed=1; }; \
+	done; \
+	cat build/diff_sweep.log; \
+	if grep -qE 'failed|missed|not measured' build/diff_sweep.log; then failed=1; fi; exit $$failed
+
 # datasheet plots in doc/, from the extracted core at the corners that each shows
 .PHONY: plots
 plots: setup layout

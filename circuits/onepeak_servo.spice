@@ -16,12 +16,20 @@ xmtail tail pref vcc vcc sg13_hv_pmos w=1u l=5u ng=1
 xrdegeneration_sense tail source_sense gnd rppd w=0.5u l=96.04u
 xrdegeneration_in tail source_in gnd rppd w=0.5u l=96.04u
 xmsense mirror sense source_sense vcc sg13_hv_pmos w=4u l=2u ng=1
-xmin level in source_in vcc sg13_hv_pmos w=4u l=2u ng=1
+xmin integrator in source_in vcc sg13_hv_pmos w=4u l=2u ng=1
 
 * mirror load
 xmmirror_diode mirror mirror gnd gnd sg13_hv_nmos w=2u l=4u ng=1
-xmmirror_out level mirror gnd gnd sg13_hv_nmos w=2u l=4u ng=1
+xmmirror_out integrator mirror gnd gnd sg13_hv_nmos w=2u l=4u ng=1
 
 * integrator, 7.3 pF
-xcintegrator level gnd cap_cmim w=70u l=70u
+xcintegrator integrator gnd cap_cmim w=70u l=70u
+
+* supply feedforward to the shift's gate, 500 kohm and 1 pF
+* Above about 300 kHz the gate follows vcc, so the shift sinks the ripple that R_L
+* puts on c2 and the follower's base holds still. Without it c2 follows vcc
+* wherever the cancellation loop pins V(in), and the two channels of onepeak_diff
+* hand over at different frequencies when only one is lit.
+xrfeed integrator level gnd rhigh w=0.5u l=154u
+xcfeed level vcc cap_cmim w=26u l=26u
 .ends onepeak_servo

@@ -54,8 +54,8 @@ def hd3(folder):
     _figure("q1_swing_pct", 100 * measure.swing_ratio(_vector(plot, "q1_current")[settled]))
 
 
-def noise(folder):
-    plot = _plot(folder, "noise.raw", "noise spectral density")
+def noise(folder, file="noise.raw"):
+    plot = _plot(folder, file, "noise spectral density")
     density = measure.rms_average(_vector(plot, "frequency"), _vector(plot, "inoise_spectrum"),
                                   *NOISE_BAND_HZ)
     _figure("in_avg_pa", 1e12 * density)
@@ -153,6 +153,10 @@ def _noise_group(vector, core_devices):
             raise BenchError(f"noise of {owner} has no device in the core's netlist")
         return _core_noise_group(core_devices[owner])
     return "others"
+
+
+def diff_noise(folder):
+    noise(folder, "diff_noise.raw")
 
 
 def noise_contributors(folder):
@@ -384,6 +388,7 @@ BENCHES = {
     "diff_tia_loop": diff_tia_loop,
     "diff_dc_loop": diff_dc_loop,
     "two_tone": two_tone,
+    "diff_noise": diff_noise,
 }
 
 
