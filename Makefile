@@ -96,3 +96,17 @@ two_tone: setup layout
 	  cat build/signoff/two_tone.sim.two_tone/spec/two_tone/$$corner/post.log >> build/two_tone.log; \
 	done; \
 	! grep -q '^failed' build/two_tone.log
+
+# balanced-mode HD2 and HD3 over mismatch, outside CI, at the corners beside the row's slow_hot
+DIFF_BALANCED_CORNERS := tt slow_cold fast_cold fast_hot
+.PHONY: diff_balanced
+diff_balanced: setup layout
+	@rm -f build/diff_balanced.log; mkdir -p build; failed=0; \
+	for corner in $(DIFF_BALANCED_CORNERS); do \
+	  signoff sim $(CONFIG) diff_balanced --corner $$corner --out build/signoff/diff_balanced \
+	    > build/diff_balanced.$$corner.log 2>&1 || { echo "failed: diff_balanced at $$corner" >> build/diff_balanced.log; failed=1; }; \
+	  grep -E '^row diff_balanced_hd[23],' build/diff_balanced.$$corner.log >> build/diff_balanced.log \
+	    || { echo "failed: no diff_balanced rows at $$corner" >> build/diff_balanced.log; failed=1; }; \
+	done; \
+	cat build/diff_balanced.log; \
+	if grep -qE 'failed|missed|not measured' build/diff_balanced.log; then failed=1; fi; exit $$failed

@@ -53,6 +53,24 @@ def hd3(folder):
     _figure("q1_swing_pct", 100 * measure.swing_ratio(_vector(plot, "q1_current")[settled]))
 
 
+def diff_balanced(folder):
+    plot = _plot(folder, "diff_balanced.raw", "transient")
+    time = measure.real_axis(_vector(plot, "time"))
+    fundamental, second, third = measure.db(measure.harmonics(
+        time, _vector(plot, "diff"), TONE_HZ, SETTLED_PERIODS, [1, 2, 3]))
+    _figure("hd2_dbc", float(second - fundamental))
+    _figure("hd3_dbc", float(third - fundamental))
+
+    # the difference over one photodiode's tone, so both channels' outputs count
+    (tone,) = measure.harmonics(time, _vector(plot, "iphoto_p"), TONE_HZ, SETTLED_PERIODS, [1])
+    _figure("zt_dbohm", float(fundamental - measure.db(tone)))
+
+    for channel in ("p", "n"):
+        first, second = measure.db(measure.harmonics(
+            time, _vector(plot, f"v(load_{channel})"), TONE_HZ, SETTLED_PERIODS, [1, 2]))
+        _figure(f"hd2_{channel}_dbc", float(second - first))
+
+
 def noise(folder):
     plot = _plot(folder, "noise.raw", "noise spectral density")
     density = measure.rms_average(_vector(plot, "frequency"), _vector(plot, "inoise_spectrum"),
@@ -344,6 +362,7 @@ BENCHES = {
     "op": op,
     "function": function,
     "hd3": hd3,
+    "diff_balanced": diff_balanced,
     "noise": noise,
     "noise_contributors": noise_contributors,
     "sparam": sparam,

@@ -48,6 +48,36 @@ def test_hd3_and_q2_current(tmp_path, monkeypatch, capsys):
     assert figures["q1_swing_pct"] == pytest.approx(30, abs=0.1)
 
 
+def test_diff_balanced(tmp_path, monkeypatch, capsys):
+    time = transient(20e-9)
+    w = 2 * np.pi * 1e9
+    tone = 300e-6 * np.sin(w * time)
+    second = 0.028 * 10 ** (-38 / 20) * np.cos(2 * w * time + 0.5)
+    third = 0.028 * 10 ** (-55 / 20) * np.sin(3 * w * time)
+    load_p = 0.028 * np.sin(w * time - 2.2) + second - third
+    load_n = -0.028 * np.sin(w * time - 2.2) + 0.9 * second + third
+    write_raw(tmp_path / "diff_balanced.raw", [("Transient Analysis", {
+        "time": time, "v(diff)": load_p - load_n, "v(load_p)": load_p, "v(load_n)": load_n,
+        "iphoto_p": 1e-3 + tone})])
+    status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "diff_balanced")
+    assert status == 0
+    assert figures["hd2_dbc"] == pytest.approx(-38 + 20 * np.log10(0.1 / 2), abs=0.02)
+    assert figures["hd3_dbc"] == pytest.approx(-55, abs=0.02)
+    assert figures["zt_dbohm"] == pytest.approx(20 * np.log10(2 * 0.028 / 300e-6), abs=0.01)
+    assert figures["hd2_p_dbc"] == pytest.approx(-38, abs=0.02)
+    assert figures["hd2_n_dbc"] == pytest.approx(-38 + 20 * np.log10(0.9), abs=0.02)
+
+
+def test_diff_balanced_without_photocurrent(tmp_path, monkeypatch, capsys):
+    time = transient(20e-9)
+    load = 0.028 * np.sin(2 * np.pi * 1e9 * time)
+    write_raw(tmp_path / "diff_balanced.raw", [("Transient Analysis", {
+        "time": time, "diff": 2 * load, "v(load_p)": load, "v(load_n)": -load})])
+    status, figures, error = run_post(monkeypatch, capsys, tmp_path, "diff_balanced")
+    assert status == 1 and "iphoto_p" in error
+    assert "zt_dbohm" not in figures
+
+
 def test_noise(tmp_path, monkeypatch, capsys):
     freq = np.linspace(20e6, 6e9, 300)
     density = 12e-12 * np.ones(300)
