@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-KIT_CELLS = {"npn13g2", "rppd", "cap_cmim", "sg13_hv_nmos", "sg13_hv_pmos"}
+KIT_CELLS = {"npn13g2", "rppd", "rhigh", "cap_cmim", "sg13_hv_nmos", "sg13_hv_pmos"}
 
 
 @dataclass
