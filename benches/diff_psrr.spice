@@ -1,5 +1,6 @@
 onepeak_diff supply rejection in the dummy mode, vcc to the differential output
 .include photodiode.spice
+.param ipd=0
 .include ../circuits/onepeak_diff.spice
 
 vsupply vcc 0 dc {vdd} ac 1

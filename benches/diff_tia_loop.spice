@@ -26,9 +26,15 @@ ccouple_n out_n load_n 10n
 rload_n load_n 0 50
 
 * Middlebrook double injection between each follower's emitters and its fb
-vprobe_p follower_p fb_p dc 0 ac 0
+* 1 mohm in series with each probe
+* With the probe alone between the two nodes the operating point was lost at
+* fast_cold with 2 mA (a NaN temperature in the first Newton steps), where the
+* closed circuit finds it without help.
+vprobe_p follower_p probe_p dc 0 ac 0
+rprobe_p probe_p fb_p 1m
 iinject_p 0 follower_p dc 0 ac 0
-vprobe_n follower_n fb_n dc 0 ac 0
+vprobe_n follower_n probe_n dc 0 ac 0
+rprobe_n probe_n fb_n 1m
 iinject_n 0 follower_n dc 0 ac 0
 
 .control
@@ -40,13 +46,13 @@ if v(in_p) < 0.3 or v(in_n) < 0.3
   quit 1
 end
 
-save follower_p fb_p vprobe_p#branch follower_n fb_n vprobe_n#branch
+save follower_p probe_p vprobe_p#branch follower_n probe_n vprobe_n#branch
 
 * channel p, with channel n's probe at zero
 alter vprobe_p acmag=1
 ac dec 50 1e3 100e9
 let v_driver = v(follower_p)
-let v_load = v(fb_p)
+let v_load = v(probe_p)
 write diff_tia_loop_p_voltage.raw v_driver v_load
 
 alter vprobe_p acmag=0
@@ -60,7 +66,7 @@ alter iinject_p acmag=0
 alter vprobe_n acmag=1
 ac dec 50 1e3 100e9
 let v_driver = v(follower_n)
-let v_load = v(fb_n)
+let v_load = v(probe_n)
 write diff_tia_loop_n_voltage.raw v_driver v_load
 
 alter vprobe_n acmag=0
