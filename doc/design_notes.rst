@@ -1025,3 +1025,106 @@ where the review of the drawn core had measured +1.9 dB near 5 GHz with the
 cathode on vcc. At 6 GHz the
 figure is the amplifier's own path from vcc through R_L and the follower,
 which the filter does not touch.
+
+The pseudo-differential version
+-------------------------------
+
+onepeak_diff is two channels built from the single-ended cells, one bias
+cell feeding both. Channel p carries the photodiode, channel n sees
+onepeak_dummy (a 150 fF cmim, 9.95 um square, in series with a 20 ohm rppd,
+hung from vpd) in the dummy mode or a second photodiode in the balanced mode.
+cas and bias_ef are shared. Each channel needs its own pref (its PMOS mirror,
+servo and limiter) and its own iop (its op-amp), so the bias cell's pref and
+iop sinks moved into a cell of their own, onepeak_bias_branch, which the bias
+cell instantiates where the sinks stood and onepeak_diff instantiates once
+more for channel n. ngspice draws the mismatch of each device in the order of
+the expanded netlist, and that order is unchanged: a DC run of the single-ended
+circuit at slow_hot with the sample-8 seed gave the same Q1 and Qrep currents
+to ten digits before and after the move (schematic core).
+
+**The even-order estimate missed -50 dBc on its worst pair.** Before
+onepeak_diff was built, the HD2 phasors of the hd3 testbench's 16 mismatch
+samples in the .ci/run of commit 883b8ce (extracted core) were paired, each
+pair standing for the two channels driven in antiphase: the fundamentals add
+and the second harmonics subtract (`python3 -m onepeak.even_order FOLDER
+CORNER`).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - worst of 120 pairs, dBc
+     - worst of 8 disjoint pairs, dBc
+   * - tt
+     - -47.96
+     - -55.75
+   * - slow_cold
+     - -48.14
+     - -55.89
+   * - slow_hot
+     - -46.16 (samples 3 and 8)
+     - -54.30
+   * - fast_cold
+     - -50.04
+     - -57.30
+   * - fast_hot
+     - -47.58
+     - -56.04
+
+The single-ended HD2 keeps its phase within about 1 degree over the samples at
+slow_hot, and its magnitude follows Q1's standing current: -40.15 dBc in
+sample 3 (Q1's swing 31.6 % of its standing current) to -33.96 dBc in sample 8
+(41.9 %), about I^-2.6. Q1's current over Qrep's moves from 1.82 to 2.06
+between seeds in a DC run of the schematic at slow_hot, and the op-amp's
+offset adds only about 1 %, so the spread is the 8 against 4 units of Q1 and
+Qrep. The worst of 120 pairs pairs the two extreme samples. A 16-sample row
+draws 16 independent pairs, which lands near the 94th percentile of the 120,
+-50.4 dBc at slow_hot. Both say that the single-ended HD2 should come down.
+{HD2 ATTEMPTS}
+
+**The balanced testbench.** diff_balanced drives both inputs with 1 mA and a
+300 uA tone at 1 GHz, in antiphase, and reads V(load_p) - V(load_n). Its HD2
+over 16 samples at slow_hot {BALANCED}.
+
+**Supply rejection with one channel lit.** Without the feedforward below, the
+dummy mode rejected vcc by 42.9 dB at tt with no photocurrent, but with 2 mA on
+in_p only by 27.3 dB at 1 MHz at tt and 25.6 dB at fast_hot (diff_psrr
+testbench, no mismatch). The cause is R13 of the design review, seen from the
+output: below the cancellation loop's crossover the loop pins V(in) and so
+Q1's current, so c2 follows vcc through R_L and the output follows c2, about
+-13 dB at 1 MHz against -27 dB at 30 MHz where the shunt loop holds the output.
+A run on the schematic with a separate supply for each block put that path in
+the core (-12.8 dB at 1 MHz at tt), the other blocks and the reference under
+-37 dB. With 2 mA channel p's sink
+has about 1.19 times channel n's transconductance, so the two channels hand
+over between the two regimes at different frequencies and their outputs
+differ. Two ways to make the op-amp's gain fall as the sink's rises lost the
+operating point or the loop (doc/attempts). The kept fix takes the path away
+instead: the servo's output reaches the shift NMOS's gate through 500 kohm of
+rhigh, and 1 pF from that gate to vcc makes the shift sink the ripple that R_L
+puts on c2 above about 300 kHz. With a quiet supply nothing changes. The
+servo's phase margin fell from 79.6 to 70.7 degrees (fast_cold), start-up
+and the overload steps moved by at most 0.35 us, and the single-ended stretch
+row psrr went from -9.35 to -8.93 dB at slow_hot, because the shift's gate now
+follows vcc at 6 GHz too. The dummy mode with 2 mA now reads -36.0 dB at tt,
+-32.7 at fast_hot and -31.0 at slow_cold without mismatch.
+
+At slow_cold the feedforward is weak, because the shift carries only about
+2 uA there (the servo's target leaves R_F almost no room at slow_cold). Under
+mismatch one channel's servo can cut the shift off, and that channel then has
+no feedforward at all: the worst of 16 samples read -17.3 dB. The mismatch row
+stays unmet (three attempts in doc/attempts, and the figures of the sweep
+below).
+
+**diff_tia_loop lost its operating point at fast_cold with 2 mA.** With the
+two Middlebrook probes directly between each follower and its fb, ngspice
+reported a NaN temperature in the first Newton steps and every fallback
+failed, while the closed circuit, and the same deck with a 1 mohm resistor in
+place of each probe, converged. Each probe now has 1 mohm in series, and the
+load-side voltage is read between the probe and that resistor.
+
+**Mismatch at every corner.** `make diff_sweep` runs the two mismatch rows of
+onepeak_diff, balanced HD2 and supply rejection, over 16 samples at each of the
+five corners ({SWEEP RUN}).
+
+{SWEEP TABLE}
