@@ -1080,7 +1080,37 @@ offset adds only about 1 %, so the spread is the 8 against 4 units of Q1 and
 Qrep. The worst of 120 pairs pairs the two extreme samples. A 16-sample row
 draws 16 independent pairs, which lands near the 94th percentile of the 120,
 -50.4 dBc at slow_hot. Both say that the single-ended HD2 should come down.
-{HD2 ATTEMPTS}
+Three changes to the core were tried against it, in `signoff sim` runs on a
+working branch of the core: the hd3 testbench at slow_hot over the 16 samples,
+then the rows that R_L and the bleed bound (schematic unless marked).
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - worst of 120 pairs / 94th percentile, dBc
+     - what it cost
+   * - R_L 222 ohm
+     - -52.50 / -54.71 (15 samples, sample 11 lost its operating point)
+     - the fb servo at its rail at slow_cold; least sink current 0.372 mA
+   * - bleed 0.82 mA, R_L 166 ohm
+     - -47.90 / -50.51
+     - less loop gain, so worse: the wrong way
+   * - R_L 222 ohm, Qrep feed 1.76 mA, bleed 1.34 mA (extracted)
+     - -50.11 / -54.51
+     - servo_loop_pm gives no value at slow_cold (servo at its rail),
+       tia_loop_pm 59.5 deg, loop_tracking 1.229, power 29.51 mW
+
+None is kept. The binding headroom is the fb servo at slow_cold, which sits
+about 11 mV from its rail today, so I_RL times R_L cannot rise there, and a
+larger R_L with more bleed starves Q2 in the samples where Q1 runs weak. Q1's
+spread comes from the kit's 10 % area mismatch of every npn13G2 instance,
+whatever its Nx, so only more Qrep units would match better, at about 2 mW. A
+single rsil R_L of 217 ohm (+3100 ppm/K), whose drop is smaller at cold, kept
+the servo where it is at slow_cold and screened at -52.49 dBc at slow_hot on
+the schematic, but it needs a new placement in the drawn core and was not
+built. The balanced testbench itself meets its row (below), since its 16
+samples draw 16 pairs, not the 120 of the estimate.
 
 **The balanced testbench.** diff_balanced drives both inputs with 1 mA and a
 300 uA tone at 1 GHz, in antiphase, and reads V(load_p) - V(load_n). Its HD2

@@ -1,6 +1,6 @@
 # onepeak
 
-onepeak is the receive front end of an analog RF-over-fiber remote radio chip on IHP SG13G2. It takes the current of a photodiode (150 fF, 20 ohm, 0 to 2 mA DC) and drives a back-terminated, AC-coupled 50 ohm load with 49 dBohm of transimpedance, flat from below 1 MHz to beyond 8.8 GHz, from 2.5 V +-5 % over -40 to 85 C, in 28.5 mW at tt. Its core is drawn and extracted, and the figures below are those of the extracted core inside the whole circuit, except where a column says schematic.
+onepeak is the receive front end of an analog RF-over-fiber remote radio chip on IHP SG13G2. It takes the current of a photodiode (150 fF, 20 ohm, 0 to 2 mA DC) and drives a back-terminated, AC-coupled 50 ohm load with 49 dBohm of transimpedance, flat from below 1 MHz to beyond 8.8 GHz, from 2.5 V +-5 % over -40 to 85 C, in 28.5 mW at tt. Its core is drawn and extracted, and the figures below are those of the extracted core inside the whole circuit, except where a column says schematic. A pseudo-differential version, onepeak_diff, builds two such channels from the same cells, for supply rejection with one photodiode and for even-order cancellation with two.
 
 It is a single-ended, inductor-less shunt-feedback TIA. Q1 (8 unit npn13G2) with a 4-unit common-base cascode and a 180 ohm rppd load drives an 8-unit emitter follower, and R_F and the 50 ohm back termination both hang from the follower's output. A PMOS current source bleeds 1.0 mA of Q1's 3.2 mA into the cascode's emitter, which lets R_L be large for loop gain while Q2 keeps enough current under the HD3 tone. Q1 is biased at its minimum-noise collector current density j_opt, which the jopt testbench finds by a swept .noise of Q1 in its real input network: a copy of Q1 (Qrep, the bias device, 4 units at Q1's density, cascoded to Q1's Vce) is fed half of Q1's current from the same PMOS mirror, and a slow cancellation loop (a two-stage Miller op-amp and two RC low-passes) moves an 8-unit degenerated npn sink at the input until Q1's base voltage equals Qrep's. The sink also takes the DC photocurrent, so Q1 stays at its density whatever the supply, temperature and photocurrent. A third, slower loop (onepeak_servo) holds V(fb) at 1.13 times V(in) through a level shift between c2 and the follower's bases, so R_F carries only about 0.16 mA whatever the supply and temperature, and a 2.97 kohm pull-up from vcc carries most of the sink's standing current, 0.6 to 0.9 mA at every corner. The sink's transconductance then hardly follows its current, and its 890 ohm units are quieter than the lighter core's. An input limiter (onepeak_limiter) takes a photocurrent step that outruns the cancellation loop from in once fb leaves the range that the HD3 tone uses, so Q1 and Q2 stay out of deep saturation. The photodiode's cathode hangs from vpd, a 100 ohm and 10 pF filter on chip, which keeps supply ripple off the junction. Every cell finds its own operating point: no cell reads a testbench parameter, and a deck that holds only the supply, the reference, the photodiode and the load converges at every corner and in every mismatch sample.
 
@@ -30,13 +30,49 @@ It is a single-ended, inductor-less shunt-feedback TIA. Q1 (8 unit npn13G2) with
 | cell | ports | contents |
 |---|---|---|
 | onepeak_core (drawn) | vcc gnd in out cas bias_ef pref rep ctl follower fb level | Q1, Q2, R_L, the level shift from c2 to the follower's bases with its NMOS, Q3 on a 40 ohm collector rppd and its tail, R_F with C_F, R_BT, the PMOS mirror from pref (bleed into e2, Qrep's feed), the e2 clamp and the e2 hold, Qrep with its cascode and helper follower, the sink with its ctl filter, the pull-up into in, cas decoupling |
-| onepeak_bias | vcc gnd iref cas bias_ef pref iop | degenerated npn13G2 mirror from iref; sinks pref (200 uA) and iop (20 uA), makes cas (2 Vbe + 0.37 V) and bias_ef (replica of one tail unit) |
+| onepeak_bias | vcc gnd iref cas bias_ef pref iop | degenerated npn13G2 mirror from iref; sinks pref (200 uA) and iop (20 uA) through onepeak_bias_branch, makes cas (2 Vbe + 0.37 V) and bias_ef (replica of one tail unit) |
+| onepeak_bias_branch | gnd iref cas pref iop | one channel's pref sink (4 units over rppd, NMOS cascode on cas) and iop sink |
 | onepeak_opamp | vcc gnd inp inn out ibias | two-stage Miller op-amp, sg13_hv, PMOS input pair, 5.1 pF cmim with a nulling rppd, 50 kohm output load |
-| onepeak_servo | vcc gnd fb in level pref | slow servo, about 50 kHz: a degenerated PMOS pair compares fb through a 13 and 100 kohm divider with the low-pass copy of in, and a 7.3 pF integrator sets the gate of the core's shift NMOS |
+| onepeak_servo | vcc gnd fb in level pref | slow servo, about 50 kHz: a degenerated PMOS pair compares fb through a 13 and 100 kohm divider with the low-pass copy of in, and a 7.3 pF integrator sets the gate of the core's shift NMOS through 500 kohm of rhigh; 1 pF from that gate to vcc makes the shift sink R_L's supply ripple above about 300 kHz |
 | onepeak_limiter | vcc gnd in fb rep pref | input limiter: a sense unit compares fb with rep shifted up by one Vbe, and a PMOS mirror drives two clamp units that take the photocurrent from in once fb falls 0.24 V under its operating point |
 | onepeak_lowpass | a b gnd | 12 kohm rppd and 0.73 pF cmim, one on in and one on rep |
 | onepeak_photodiode_filter | vcc gnd vpd | 100 ohm rppd from vcc and 10 pF of cmim to gnd; vpd is the photodiode's cathode |
+| onepeak_dummy | vpd dummy | 150 fF cmim in series with a 20 ohm rppd, channel n's input load in the dummy mode |
 | onepeak_open, onepeak | vcc gnd in out iref vpd (onepeak_open adds follower fb opamp_out ctl servo_out level) | the seven blocks, with estimated wire loads on cas, rep, ctl, vpd, level and the limiter's branches of in and fb; onepeak_open leaves the shunt loop, the cancellation loop and the servo open for the loop testbenches, onepeak closes them |
+| onepeak_diff_open, onepeak_diff | vcc gnd in_p in_n out_p out_n iref vpd dummy (onepeak_diff_open adds each channel's loop ports) | two channels of onepeak_core, op-amp, two low-passes, servo and limiter, one bias cell with a second bias branch, the photodiode filter and the dummy |
+
+## The pseudo-differential version
+
+onepeak_diff builds the front end twice from the same cells, so that the receiver behind it can take V(out_p) - V(out_n). Channel p carries the photodiode. Channel n is the dummy input stage: an identical channel whose input sees onepeak_dummy, a 150 fF cmim in series with 20 ohm of rppd hung from vpd like the photodiode's cathode (dummy mode), or a second photodiode with the complementary optical signal (balanced mode). Ripple on vpd reaches in_p through the junction and in_n through the dummy, and the channels' own supply paths match, so the difference rejects both. In the balanced mode the transimpedance doubles and the channels' HD2 cancels as far as they match. One bias cell feeds both cores with cas and bias_ef. Each channel has its own pref and iop sinks (onepeak_bias_branch), op-amp, low-passes, servo, limiter and Qrep, because the channels carry different photocurrents and each Q1 matches best the Qrep beside it.
+
+```
+ vcc ── 100 ohm ──┬── vpd ──────────┬────────────────────────┐
+                10 pF          photodiode              onepeak_dummy (150 fF, 20 ohm)
+                                    │                        │
+                                  in_p                     dummy ═ in_n   (dummy mode)
+                                    │                        │   balanced: a second photodiode on in_n
+                        channel p: onepeak_core,      channel n: the same cells
+                        op-amp, two low-passes,
+                        servo, limiter
+                                    │                        │
+                   50 ohm ─┤├── out_p                      out_n ──┤├─ 50 ohm
+       iref ─► onepeak_bias ─► cas, bias_ef (both cores), pref_p, iop_p
+                onepeak_bias_branch ─► pref_n, iop_n
+```
+
+| port | use |
+|---|---|
+| vcc, gnd | supply, 2.5 V +-5 % |
+| in_p | photodiode anode |
+| in_n | joined to dummy (dummy mode), or a second photodiode's anode (balanced mode) |
+| out_p, out_n | back-terminated outputs, each AC-coupled to 50 ohm |
+| iref | 100 uA reference |
+| vpd | photodiode cathode, the bias filter's output |
+| dummy | the dummy's free end, left open in the balanced mode |
+
+onepeak_diff_open adds follower, fb, opamp_out, ctl, servo_out and level for each channel (suffix _p, _n), where the loop testbenches break the loops.
+
+{DIFF RESULTS}
 
 The photodiode testbench model is in benches/photodiode.spice (cathode at vpd, anode at in). The core's layout (layout/onepeak_core.py, 121.8 x 109.9 um) puts Q1 and Qrep in one common-centroid array of two rows with dummy units at their ends, the sink, R_F, C_F and the pull-up beside Q1 at the input, the follower with its tail and its collector rppd on the output side, and the shift capacitor, NMOS and resistors beside the MIM capacitors.
 
