@@ -40,11 +40,17 @@ def function(folder):
         time, _vector(plot, "v(load)"), _vector(plot, "iphoto"), TONE_HZ, SETTLED_PERIODS))
 
 
-def hd3(folder):
-    plot = _plot(folder, "hd3.raw", "transient")
+def _tone_harmonics(folder, file, signal):
+    """Time axis and the fundamental, second and third harmonic in dB of a tone transient"""
+    plot = _plot(folder, file, "transient")
     time = measure.real_axis(_vector(plot, "time"))
-    fundamental, second, third = measure.db(measure.harmonics(
-        time, _vector(plot, "v(load)"), TONE_HZ, SETTLED_PERIODS, [1, 2, 3]))
+    levels = measure.db(measure.harmonics(
+        time, _vector(plot, signal), TONE_HZ, SETTLED_PERIODS, [1, 2, 3]))
+    return plot, time, levels
+
+
+def hd3(folder):
+    plot, time, (fundamental, second, third) = _tone_harmonics(folder, "hd3.raw", "v(load)")
     _figure("hd3_dbc", float(third - fundamental))
     _figure("hd2_dbc", float(second - fundamental))
 
@@ -55,10 +61,7 @@ def hd3(folder):
 
 
 def diff_balanced(folder):
-    plot = _plot(folder, "diff_balanced.raw", "transient")
-    time = measure.real_axis(_vector(plot, "time"))
-    fundamental, second, third = measure.db(measure.harmonics(
-        time, _vector(plot, "diff"), TONE_HZ, SETTLED_PERIODS, [1, 2, 3]))
+    plot, time, (fundamental, second, third) = _tone_harmonics(folder, "diff_balanced.raw", "diff")
     _figure("hd2_dbc", float(second - fundamental))
     _figure("hd3_dbc", float(third - fundamental))
 
