@@ -132,6 +132,14 @@ There is no trim. The output offset below is untrimmed.
 Results
 -------
 
+This datasheet covers the single-ended onepeak as it stood at commit 883b8ce.
+Since then the servo feeds vcc forward to the shift NMOS's gate (500 kohm and
+1 pF, for the pseudo-differential version's supply rejection). That leaves
+the operating point and the figures above a few MHz as they were, and moves
+the loop, supply rejection, start-up and overload figures a little. The README gives those
+from the .ci/run of commit 4c6b84a, with onepeak_diff, whose datasheet comes
+with its model.
+
 Every figure from here on, except the two-tone run and where a paragraph
 names another run, is from the .ci/run of commit 883b8ce on a fresh clone
 (`signoff run` on signoff/onepeak_core.toml, then on signoff/onepeak.toml),

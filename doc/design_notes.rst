@@ -1114,7 +1114,14 @@ samples draw 16 pairs, not the 120 of the estimate.
 
 **The balanced testbench.** diff_balanced drives both inputs with 1 mA and a
 300 uA tone at 1 GHz, in antiphase, and reads V(load_p) - V(load_n). Its HD2
-over 16 samples at slow_hot {BALANCED}.
+over 16 samples at slow_hot reads -49.31 dBc at worst, sample 7 (.ci/run of
+commit 4c6b84a), one sample over the row's -50 dBc, and -50.92, -51.06 and
+-50.49 dBc at tt, slow_cold and fast_hot (make diff_sweep, below). Before the
+servo feedforward added two devices to each servo, which moves every later
+mismatch draw, the same testbench read -50.71 dBc at worst (sample 12). The
+channels' own HD2 in sample 7 are -35.17 and -39.71 dBc, 4.5 dB apart, the
+spread that the estimate above found. The row stays unmet, with the three
+attempts on the core in doc/attempts.
 
 **Supply rejection with one channel lit.** Without the feedforward below, the
 dummy mode rejected vcc by 42.9 dB at tt with no photocurrent, but with 2 mA on
@@ -1132,11 +1139,15 @@ differ. Two ways to make the op-amp's gain fall as the sink's rises lost the
 operating point or the loop (doc/attempts). The kept fix takes the path away
 instead: the servo's output reaches the shift NMOS's gate through 500 kohm of
 rhigh, and 1 pF from that gate to vcc makes the shift sink the ripple that R_L
-puts on c2 above about 300 kHz. With a quiet supply nothing changes. The
-servo's phase margin fell from 79.6 to 70.7 degrees (fast_cold), start-up
-and the overload steps moved by at most 0.35 us, and the single-ended stretch
-row psrr went from -9.35 to -8.93 dB at slow_hot, because the shift's gate now
-follows vcc at 6 GHz too. The dummy mode with 2 mA now reads -36.0 dB at tt,
+puts on c2 above about 300 kHz. At DC nothing changes, but the servo's loop
+gains a pole near 300 kHz. Between the .ci/runs of commits 883b8ce and
+4c6b84a the servo's phase margin fell from 79.6 to 70.7 degrees (fast_cold),
+the cancellation loop's rose from 78.4 to 82.7 degrees at tt, loop_tracking
+went from 1.216 to 1.229 (slow_hot), the slowest start-up from 1.71 us
+(slow_hot) to 2.13 us (slow_cold) and overload_on from 2.64 to 2.83 us
+(slow_hot), and the
+single-ended stretch row psrr from -9.35 to -8.93 dB at slow_hot, because the
+shift's gate now follows vcc at 6 GHz too. The dummy mode with 2 mA now reads -36.0 dB at tt,
 -32.7 at fast_hot and -31.0 at slow_cold without mismatch.
 
 At slow_cold the feedforward is weak, because the shift carries only about
@@ -1155,6 +1166,61 @@ load-side voltage is read between the probe and that resistor.
 
 **Mismatch at every corner.** `make diff_sweep` runs the two mismatch rows of
 onepeak_diff, balanced HD2 and supply rejection, over 16 samples at each of the
-five corners ({SWEEP RUN}).
+five corners (commit 7761692, whose circuits the later commits keep).
 
-{SWEEP TABLE}
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - supply rejection, 0 mA, worst of 16, dB
+     - supply rejection, 2 mA, worst of 16, dB
+     - samples over -30 dB, of 32
+     - balanced HD2, worst of 16, dBc
+     - balanced HD3, worst of 16, dBc
+   * - tt
+     - -26.88 (sample 14)
+     - -27.00
+     - 8
+     - -50.92 (sample 7)
+     - -51.39
+   * - slow_cold
+     - -21.45
+     - -18.56 (sample 4)
+     - 24
+     - -51.06 (sample 7)
+     - -51.77
+   * - slow_hot
+     - -24.09 (sample 14)
+     - -24.40
+     - 10
+     - -49.31 (sample 7), missed
+     - -48.78
+   * - fast_cold
+     - no value
+     - no value
+     - 4 runs lost the operating point
+     - no value, sample 2 lost the operating point
+     - no value
+   * - fast_hot
+     - -24.45
+     - -24.31 (sample 7)
+     - 5
+     - -50.49 (sample 7)
+     - -51.49
+
+The rejection over mismatch misses at every corner where it ran, in two
+places. With 2 mA the low end misses where one channel's servo has cut its
+shift off (slow_cold above all). With no photocurrent the worst samples miss
+at the band's top (5.73 GHz in slow_cold's sample 14; at tt no sample reads
+above -39.5 dB at 1 MHz), where each channel's own supply gain is -9 to
+-10 dB and the two part by mismatch; a run on the schematic with a supply for each block
+puts that path in the core (-10.9 dB at 5.7 GHz at slow_hot with 2 mA, of
+which the pull-up into in alone gives -21.8 dB), the same path that keeps
+the single-ended stretch row psrr unmet. At fast_cold, 4 of the 32 supply
+rejection runs and 1 of the 16 balanced runs lost the operating point
+(sample 2 among them: gmin and source stepping, then the transient fallback,
+fail, with a NaN temperature in the first Newton steps). A .nodeset on both
+inputs, a smaller gmin and more Newton steps did not find it either, nor did
+sample 2 with the servo as it was before the feedforward. These are failed
+checks, listed in signoff/pending. CI runs each mismatch row at the corner
+named in the row, where every sample converged.

@@ -5,8 +5,10 @@ Instead of making the loops track, the path that they hand over was taken
 away. The fb servo's output now reaches the gate of the core's shift NMOS
 through 500 kohm of rhigh, and 1 pF of cmim ties that gate to vcc. Above about
 300 kHz the gate follows vcc, so the shift sinks the ripple that R_L puts on
-c2 and the follower's base holds still. At DC nothing changes, and so neither
-does any figure of a testbench with a quiet supply.
+c2 and the follower's base holds still. At DC nothing changes. The servo's
+loop gains a pole near 300 kHz, which also moves the cancellation loop's
+figures a little (dc_loop_pm 78.4 to 82.7 deg at tt, loop_tracking 1.216 to
+1.229 at slow_hot, .ci/runs of commits 883b8ce and 4c6b84a).
 
 .. list-table::
    :header-rows: 1

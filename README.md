@@ -72,7 +72,30 @@ onepeak_diff builds the front end twice from the same cells, so that the receive
 
 onepeak_diff_open adds follower, fb, opamp_out, ctl, servo_out and level for each channel (suffix _p, _n), where the loop testbenches break the loops.
 
-{DIFF RESULTS}
+Results of onepeak_diff, from the same .ci/run of commit 4c6b84a as the single-ended results below (extracted core in both channels). Typical is tt, 2.5 V, 27 C; worst is the worst of the five corners, at 0 and 2 mA where the row asks for both. The mismatch rows run at the corner where they bind, and `make diff_sweep` runs them at every corner (doc/design_notes.rst, The pseudo-differential version).
+
+| mode | figure | limit | tt | worst (where) |
+|---|---|---|---|
+| transimpedance at 1 GHz into 50 ohm, .ac | >= 46 dBohm | 49.19 | 48.61 (fast_hot, 2 mA) |
+| transimpedance in a transient, 1 GHz, 100 uA | >= 46 dBohm | 49.19 | 48.62 (fast_hot) |
+| upper -3 dB frequency | >= 6 GHz | 10.54 | 8.56 (slow_hot, 2 mA) |
+| peaking | <= 1.5 dB | 1.09 | 1.21 (fast_hot, 2 mA) |
+| lower -3 dB frequency | <= 20 MHz | 0.56 | 0.65 (fast_cold, 2 mA) |
+| average input noise, 20 MHz to 6 GHz | <= 25 pA/rtHz (18 stretch) | 13.41 | 15.07 (fast_hot) |
+| HD3, 300 uA at 1 GHz over 1 mA | <= -40 dBc | -52.95 | -50.04 (slow_hot) |
+| transimpedance change, 0 to 2 mA | <= 1 dB | 0.006 | 0.010 (slow_hot) |
+| supply power, no photocurrent | <= 60 mW | 28.41 | 28.41 (tt) |
+| largest HBT Vce at 2.625 V, 85 C | <= 1.6 V | 1.529 | 1.557 (fast_cold, 0 mA) |
+| .ac against S-parameters converted to the photodiode | <= 0.3 dB | 0.065 | 0.072 (fast_hot) |
+| shunt loop phase margin | >= 45 deg | 70.4 | 68.5 (slow_cold, 0 mA) |
+| cancellation loop phase margin | >= 60 deg | 82.7 | 81.1 (fast_hot, 2 mA) |
+| start-up settling after a 1 us supply ramp | <= 20 us | 1.48 | 2.13 (slow_cold, 0 mA) |
+| transimpedance at 1 GHz, 16 mismatch samples | >= 46 dBohm | n/a | 49.08 (tt, sample 8) |
+| model against transistors, transimpedance at 1 GHz | <= 0.5 dB | 0.16 | 0.18 (fast_hot) |
+| IM3, 150 uA tones at 2.40 and 2.41 GHz (model) | <= -45 dBc (stretch) | -57.73 | -55.79 (slow_hot) |
+| transimpedance of the core alone at 1 GHz (signoff/onepeak_core.toml) | >= 46 dBohm | 49.22 | 48.64 (fast_hot, 2 mA) |
+
+In the balanced mode the transimpedance of the difference over one photodiode's tone is 55.31 dBohm at tt and 54.75 dBohm at worst (fast_hot), about 6 dB above one channel. Two rows are unmet and listed in signoff/pending with their three recorded attempts: supply rejection over mismatch, where a channel's servo can cut its level shift off at slow_cold and the channels' own supply paths part near 5.7 GHz, and the balanced HD2, one sample of 16 over the limit at slow_hot.
 
 The photodiode testbench model is in benches/photodiode.spice (cathode at vpd, anode at in). The core's layout (layout/onepeak_core.py, 121.8 x 109.9 um) puts Q1 and Qrep in one common-centroid array of two rows with dummy units at their ends, the sink, R_F, C_F and the pull-up beside Q1 at the input, the follower with its tail and its collector rppd on the output side, and the shift capacitor, NMOS and resistors beside the MIM capacitors.
 
@@ -80,7 +103,7 @@ The photodiode testbench model is in benches/photodiode.spice (cathode at vpd, a
 
 ## Results
 
-The summary below, and the datasheet (doc/datasheet.rst), are from the .ci/run of commit 883b8ce on a fresh clone (`make test`: the extracted core, capacitance only, in the whole circuit, the other blocks schematic), which ended SIGNOFF OPEN with model_hd3, noise_goal and one planted sink fault open (see signoff/pending). Typical is tt, 2.5 V, 27 C; worst is the worst of the five corners, at 0 and 2 mA where the row asks for both.
+The summary below is from the .ci/run of commit 4c6b84a on a fresh clone (`make test`: the extracted core, capacitance only, in the whole circuit, the other blocks schematic), which ended SIGNOFF OPEN with model_hd3, noise_goal, diff_psrr_mismatch, diff_balanced_hd2 and one planted sink fault open (see signoff/pending). The datasheet (doc/datasheet.rst) is from the run of commit 883b8ce, before the servo's supply feedforward, and says so. Typical is tt, 2.5 V, 27 C; worst is the worst of the five corners, at 0 and 2 mA where the row asks for both.
 
 | figure | limit | tt | worst (where) |
 |---|---|---|---|
@@ -113,22 +136,22 @@ The project's own rows, in the same run, over 16 fixed-seed mismatch samples at 
 | HD3 over mismatch, 6 dB inside the limit (hd3_margin) | <= -46 dBc | -46.16 (slow_hot, sample 8) |
 | Q1's swing under the HD3 tone over its standing current | <= 50 % | 43.3 (slow_cold, sample 8) |
 | standing sink current, no photocurrent | >= 0.2 mA | 0.483 (slow_cold, sample 3) |
-| peaking over mismatch | <= 1.5 dB | 1.17 (fast_cold, sample 8) |
+| peaking over mismatch | <= 1.5 dB | 1.13 (fast_cold, sample 8) |
 | base current of Qrep's cascode over its current | <= 1 % | 0.39 (slow_hot, sample 13) |
 | least internal Vce of a sink unit, 2 mA, 2.625 V, 85 C | >= 0.4 V | 0.417 (slow_cold, 2 mA) |
 | reverse bias across the photodiode at 2 mA (photodiode_bias) | >= 1 V | 1.218 (slow_cold, 2 mA) |
-| V(in) - V(rep) after start-up, 0 and 2 mA (startup_bias) | within +-5 mV | 0.70 (slow_hot, 2 mA) |
+| V(in) - V(rep) after start-up, 0 and 2 mA | within +-5 mV | 0.70 (slow_hot, 2 mA) |
 | bias density against j_opt (tt) | within +-15 % | -11.1 (tt) |
 | supply power at tt, no photocurrent (power_light) | <= 30 mW | 28.41 (tt) |
-| loop gain with 2 mA over that without, as crossovers (loop_tracking) | <= 1.25 | 1.216 (slow_hot) |
-| phase margin of the fb servo (servo_loop_pm) | >= 60 deg | 79.6 (fast_cold, 0 mA) |
-| cancellation loop phase margin at 1 mA (dc_loop_pm_1ma) | >= 60 deg | 76.1 (fast_cold, 1 mA) |
-| peaking at 1 mA (peaking_1ma) | <= 1.5 dB | 1.18 (fast_hot, 1 mA) |
+| loop gain with 2 mA over that without, as crossovers (loop_tracking) | <= 1.25 | 1.229 (slow_hot) |
+| phase margin of the fb servo (servo_loop_pm) | >= 60 deg | 70.7 (fast_cold, 0 mA) |
+| cancellation loop phase margin at 1 mA (dc_loop_pm_1ma) | >= 60 deg | 81.4 (fast_hot, 1 mA) |
+| peaking at 1 mA (peaking_1ma) | <= 1.5 dB | 1.15 (fast_hot, 1 mA) |
 | upper -3 dB frequency at 1 mA (f_high_1ma) | >= 6 GHz | 8.59 (slow_hot, 1 mA) |
-| recovery after a 0 to 2 mA step in 10 ns (overload_on) | <= 5 us | 2.64 (slow_hot) |
-| recovery after a 2 mA to 0 step in 10 ns (overload_off) | <= 5 us | 1.07 (slow_hot) |
+| recovery after a 0 to 2 mA step in 10 ns (overload_on) | <= 5 us | 2.83 (slow_hot) |
+| recovery after a 2 mA to 0 step in 10 ns (overload_off) | <= 5 us | 1.11 (slow_hot) |
 | average input noise, held where the dummy mode stays near 17 (noise_goal) | <= 12 pA/rtHz | 15.07 (fast_hot) |
-| largest gain from vcc to the load, 1 MHz to 6 GHz (psrr, stretch) | <= -10 dB | -9.35 (slow_hot, 2 mA) |
+| largest gain from vcc to the load, 1 MHz to 6 GHz (psrr, stretch) | <= -10 dB | -8.93 (slow_hot, 2 mA) |
 | model's HD3 less the hd3 testbench's, 300 uA at 1 GHz | within +-1.5 dB | -2.20 (slow_hot) |
 
 The behavioural model (onepeak/model.py, fitted at each corner by the model bench, onepeak/fit.py, from block testbenches on the extracted core) agrees with the transistors on transimpedance at 1 GHz within 0.18 dB, but its HD3 reads up to 2.2 dB under the hd3 testbench's (slow_hot), and its IM3 is optimistic too (doc/datasheet.rst, Linearity). The row model_hd3 stays unmet after three recorded attempts (doc/attempts, and doc/design_notes.rst, Model).
@@ -155,20 +178,20 @@ Two commands do everything, from a clone with IHP SG13G2 under $PDK_ROOT, ngspic
     make          # set-up, the core's layout, then the whole circuit at tt: every whole-circuit testbench and jopt
     make test     # set-up, pytest, the core's layout, signoff run on both configurations, then signoff/pending
 
-The set-up makes a Python virtual environment in build/venv from requirements.txt (numpy, scipy, scikit-rf, matplotlib, pytest). `make layout` draws build/gds/onepeak_core.gds, which is never committed. .ci/run calls `make test`; on a fresh clone of commit 883b8ce, with an empty HOME and the shared folder beside it, it ran for 29.2 min (1754 s) on 8 cores and passed (SIGNOFF OPEN, as under Results).
+The set-up makes a Python virtual environment in build/venv from requirements.txt (numpy, scipy, scikit-rf, matplotlib, pytest). `make layout` draws build/gds/onepeak_core.gds, which is never committed. .ci/run calls `make test`; on a fresh clone of commit 4c6b84a, with an empty HOME and the shared folder beside it, it ran for 39.2 min (2353 s) on 8 cores and passed (SIGNOFF OPEN, as under Results). onepeak_diff's testbenches added about 10 min to the 29.2 min of commit 883b8ce, with each of its mismatch rows at one corner; `make diff_sweep` takes the other corners out of CI.
 
-signoff is the project's sign-off tool and must be installed. `signoff run signoff/onepeak_core.toml` checks the drawn core (DRC, LVS, extraction) and runs the core testbench on its extracted netlist at every corner. `signoff run signoff/onepeak.toml` runs every testbench at the five corners of the specification with the extracted core, with fixed-seed mismatch where a row asks for it, holds each figure to its limit, and plants the faults of tests/faults in a copy to show that a row catches each. The last line of either is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is the project's one list of what is not met or not built yet; the model's HD3 agreement (out of reach, with its three attempts) and the tool's view label are there now.
+signoff is the project's sign-off tool and must be installed. `signoff run signoff/onepeak_core.toml` checks the drawn core (DRC, LVS, extraction) and runs the core testbench on its extracted netlist at every corner. `signoff run signoff/onepeak.toml` runs every testbench at the five corners of the specification with the extracted core, with fixed-seed mismatch where a row asks for it, holds each figure to its limit, and plants the faults of tests/faults in a copy to show that a row catches each. The last line of either is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is the project's one list of what is not met or not built yet; the model's HD3 agreement, the noise goal, onepeak_diff's supply rejection over mismatch and its balanced HD2 (each out of reach, with three attempts), the stretch supply rejection, one planted sink fault, the fast_cold convergence that make diff_sweep found and the tool's view label are there now.
 
-The model bench alone, at one corner, is `signoff sim signoff/onepeak.toml model --corner tt` (it exits 1 where model_hd3 is unmet). The user deck, benches/user.spice, shows how to instantiate onepeak: a supply, the reference, the photodiode from vpd and the load, with no solver start or option of its own. A transient that steps the photocurrent by a milliampere or more within a few ns, or ramps the supply, must set `option trtol=1` (as benches/overload.spice and benches/startup.spice do) or limit ngspice's step to 0.25 ns. With the default trtol and 2 ns steps, ngspice stops 2 to 5 ns into such an edge at 85 C on a timestep too small in a Q1 or Q2 unit; it is a stall of the solver, not of the circuit (doc/design_notes.rst, Recovery from overload). Other targets: `make hd3_schematic` runs the hd3 testbench over mismatch on the schematic core at every corner, `make cin_sweep` records the upper -3 dB frequency at slow_hot against capacitance added at in, `make crossed` runs the block testbenches and the whole circuit's op and ac at ten corners that cross the locked ones (results in doc/design_notes.rst, Crossed corners), `make two_tone` runs the two-tone transient (150 uA at 2.40 and 2.41 GHz over 1 mA) at tt and slow_hot, about an hour, and `make plots` remakes the datasheet's PNGs in doc/ from their own runs.
+The model bench alone, at one corner, is `signoff sim signoff/onepeak.toml model --corner tt` (it exits 1 where model_hd3 is unmet). The user deck, benches/user.spice, shows how to instantiate onepeak: a supply, the reference, the photodiode from vpd and the load, with no solver start or option of its own. A transient that steps the photocurrent by a milliampere or more within a few ns, or ramps the supply, must set `option trtol=1` (as benches/overload.spice and benches/startup.spice do) or limit ngspice's step to 0.25 ns. With the default trtol and 2 ns steps, ngspice stops 2 to 5 ns into such an edge at 85 C on a timestep too small in a Q1 or Q2 unit; it is a stall of the solver, not of the circuit (doc/design_notes.rst, Recovery from overload). Other targets: `make hd3_schematic` runs the hd3 testbench over mismatch on the schematic core at every corner, `make cin_sweep` records the upper -3 dB frequency at slow_hot against capacitance added at in, `make crossed` runs the block testbenches and the whole circuit's op and ac at ten corners that cross the locked ones (results in doc/design_notes.rst, Crossed corners), `make diff_sweep` runs the two mismatch rows of onepeak_diff (supply rejection, balanced HD2) at every corner, about 40 min on 8 cores (results in doc/design_notes.rst, The pseudo-differential version), `make two_tone` runs the two-tone transient (150 uA at 2.40 and 2.41 GHz over 1 mA) at tt and slow_hot, about an hour, and `make plots` remakes the datasheet's PNGs in doc/ from their own runs.
 
 ## Files
 
 | path | contents |
 |---|---|
-| circuits/ | one cell a file and the top level |
+| circuits/ | one cell a file and the two top levels (onepeak.spice, onepeak_diff.spice) |
 | layout/ | the script that draws onepeak_core from the kit's cells |
 | benches/ | ngspice testbenches, one a figure group, plus the user deck, the block testbenches core, bias and opamp (which the model bench also runs), noise contributors for the datasheet, and the two-tone testbench with its own configuration (two_tone.toml) |
 | onepeak/ | measurement code run after the testbenches (raw file reader, noise average, coherent harmonics and two-tone products, S-parameter conversion, loop margins, HBT Vce from the cells, noise contributors, j_opt), the behavioural model (model.py), the model bench that fits it (fit.py) and the plots (plots.py) |
 | signoff/ | the locked limits, the project's two configurations and the pending list |
-| doc/ | datasheet, design review, design notes, the model_hd3 attempts, and the plots (made by `make plots`, and the layout by layout/onepeak_core.py --png) |
+| doc/ | datasheet, design review, design notes, the recorded attempts of the rows out of reach (doc/attempts), and the plots (made by `make plots`, and the layout by layout/onepeak_core.py --png) |
 | tests/ | pytest cases for the measurement code, the model and its fit; tests/cases holds the small decks they run, tests/faults the planted faults |
