@@ -1109,8 +1109,8 @@ whatever its Nx, so only more Qrep units would match better, at about 2 mW. A
 single rsil R_L of 217 ohm (+3100 ppm/K), whose drop is smaller at cold, kept
 the servo where it is at slow_cold and screened at -52.49 dBc at slow_hot on
 the schematic, but it needs a new placement in the drawn core and was not
-built. The balanced testbench itself meets its row (below), since its 16
-samples draw 16 pairs, not the 120 of the estimate.
+built. The balanced testbench's own 16 samples draw 16 pairs, not the 120
+of the estimate (below).
 
 **The balanced testbench.** diff_balanced drives both inputs with 1 mA and a
 300 uA tone at 1 GHz, in antiphase, and reads V(load_p) - V(load_n). Its HD2
@@ -1132,8 +1132,8 @@ Q1's current, so c2 follows vcc through R_L and the output follows c2, about
 -13 dB at 1 MHz against -27 dB at 30 MHz where the shunt loop holds the output.
 A run on the schematic with a separate supply for each block put that path in
 the core (-12.8 dB at 1 MHz at tt), the other blocks and the reference under
--37 dB. With 2 mA channel p's sink
-has about 1.19 times channel n's transconductance, so the two channels hand
+-37 dB. With 2 mA channel p's sink has about 1.19 times channel n's
+transconductance at tt, so the two channels hand
 over between the two regimes at different frequencies and their outputs
 differ. Two ways to make the op-amp's gain fall as the sink's rises lost the
 operating point or the loop (doc/attempts). The kept fix takes the path away
