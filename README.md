@@ -75,25 +75,23 @@ onepeak_diff_open adds follower, fb, opamp_out, ctl, servo_out and level for eac
 Results of onepeak_diff, from the same .ci/run of commit 4c6b84a as the single-ended results below (extracted core in both channels). Typical is tt, 2.5 V, 27 C; worst is the worst of the five corners, at 0 and 2 mA where the row asks for both. The mismatch rows run at the corner where they bind, and `make diff_sweep` runs them at every corner (doc/design_notes.rst, The pseudo-differential version).
 
 | mode | figure | limit | tt | worst (where) |
-|---|---|---|---|
-| transimpedance at 1 GHz into 50 ohm, .ac | >= 46 dBohm | 49.19 | 48.61 (fast_hot, 2 mA) |
-| transimpedance in a transient, 1 GHz, 100 uA | >= 46 dBohm | 49.19 | 48.62 (fast_hot) |
-| upper -3 dB frequency | >= 6 GHz | 10.54 | 8.56 (slow_hot, 2 mA) |
-| peaking | <= 1.5 dB | 1.09 | 1.21 (fast_hot, 2 mA) |
-| lower -3 dB frequency | <= 20 MHz | 0.56 | 0.65 (fast_cold, 2 mA) |
-| average input noise, 20 MHz to 6 GHz | <= 25 pA/rtHz (18 stretch) | 13.41 | 15.07 (fast_hot) |
-| HD3, 300 uA at 1 GHz over 1 mA | <= -40 dBc | -52.95 | -50.04 (slow_hot) |
-| transimpedance change, 0 to 2 mA | <= 1 dB | 0.006 | 0.010 (slow_hot) |
-| supply power, no photocurrent | <= 60 mW | 28.41 | 28.41 (tt) |
-| largest HBT Vce at 2.625 V, 85 C | <= 1.6 V | 1.529 | 1.557 (fast_cold, 0 mA) |
-| .ac against S-parameters converted to the photodiode | <= 0.3 dB | 0.065 | 0.072 (fast_hot) |
-| shunt loop phase margin | >= 45 deg | 70.4 | 68.5 (slow_cold, 0 mA) |
-| cancellation loop phase margin | >= 60 deg | 82.7 | 81.1 (fast_hot, 2 mA) |
-| start-up settling after a 1 us supply ramp | <= 20 us | 1.48 | 2.13 (slow_cold, 0 mA) |
-| transimpedance at 1 GHz, 16 mismatch samples | >= 46 dBohm | n/a | 49.08 (tt, sample 8) |
-| model against transistors, transimpedance at 1 GHz | <= 0.5 dB | 0.16 | 0.18 (fast_hot) |
-| IM3, 150 uA tones at 2.40 and 2.41 GHz (model) | <= -45 dBc (stretch) | -57.73 | -55.79 (slow_hot) |
-| transimpedance of the core alone at 1 GHz (signoff/onepeak_core.toml) | >= 46 dBohm | 49.22 | 48.64 (fast_hot, 2 mA) |
+|---|---|---|---|---|
+| dummy | differential transimpedance at 1 GHz, 0 and 2 mA on in_p | >= 46 dBohm | 49.31 | 48.73 (fast_hot, 2 mA) |
+| dummy | upper -3 dB frequency | >= 6 GHz | 10.92 | 8.86 (slow_hot, 2 mA) |
+| dummy | peaking | <= 1.5 dB | 0.98 | 1.09 (fast_hot, 2 mA) |
+| dummy | lower -3 dB frequency | <= 20 MHz | 0.57 | 0.66 (fast_cold, 2 mA) |
+| dummy | average input noise, 20 MHz to 6 GHz, no photocurrent | <= 25 pA/rtHz | 18.72 | 21.02 (fast_hot) |
+| dummy | vcc to the differential output, 1 MHz to 6 GHz, no photocurrent | <= -30 dB | -42.71 | -33.08 (slow_hot) |
+| dummy | same, 2 mA on in_p | <= -30 dB | -36.01 | -30.99 (slow_cold, 2 mA) |
+| dummy | same, 16 mismatch samples at slow_cold, 0 and 2 mA | <= -30 dB | - | -18.56 (slow_cold, 2 mA, sample 4) |
+| dummy | supply power, no photocurrent | <= 60 mW | 55.82 | 55.82 (tt) |
+| dummy | largest HBT Vce at 2.625 V, 85 C, both channels and the bias | <= 1.6 V | 1.530 | 1.557 (ff process, 0 mA) |
+| dummy | shunt loop phase margin, lesser channel | >= 45 deg | 71.3 | 68.5 (fast_cold, 0 mA) |
+| dummy | cancellation loop phase margin, lesser channel | >= 60 deg | 82.7 | 81.1 (fast_hot, 2 mA) |
+| dummy | start-up settling, later channel, 2 mA on in_p | <= 20 us | 1.33 | 1.74 (slow_cold, 2 mA) |
+| dummy | V(in) - V(rep) after start-up, larger channel | within +-5 mV | 0.52 | 0.69 (slow_hot, 2 mA) |
+| balanced | HD2, 300 uA at 1 GHz over 1 mA each, antiphase, 16 samples at slow_hot | <= -50 dBc | - | -49.31 (slow_hot, sample 7) |
+| balanced | HD3, same tones | <= -40 dBc | -52.48 | -49.80 (slow_hot) |
 
 In the balanced mode the transimpedance of the difference over one photodiode's tone is 55.31 dBohm at tt and 54.75 dBohm at worst (fast_hot), about 6 dB above one channel. Two rows are unmet and listed in signoff/pending with their three recorded attempts: supply rejection over mismatch, where a channel's servo can cut its level shift off at slow_cold and the channels' own supply paths part near 5.7 GHz, and the balanced HD2, one sample of 16 over the limit at slow_hot.
 
@@ -110,8 +108,8 @@ The summary below is from the .ci/run of commit 4c6b84a on a fresh clone (`make 
 | transimpedance at 1 GHz into 50 ohm, .ac | >= 46 dBohm | 49.19 | 48.61 (fast_hot, 2 mA) |
 | transimpedance in a transient, 1 GHz, 100 uA | >= 46 dBohm | 49.19 | 48.62 (fast_hot) |
 | upper -3 dB frequency | >= 6 GHz | 10.54 | 8.56 (slow_hot, 2 mA) |
-| peaking | <= 1.5 dB | 1.12 | 1.24 (fast_hot, 2 mA) |
-| lower -3 dB frequency | <= 20 MHz | 0.54 | 0.63 (fast_hot, 2 mA) |
+| peaking | <= 1.5 dB | 1.09 | 1.21 (fast_hot, 2 mA) |
+| lower -3 dB frequency | <= 20 MHz | 0.56 | 0.65 (fast_cold, 2 mA) |
 | average input noise, 20 MHz to 6 GHz | <= 25 pA/rtHz (18 stretch) | 13.41 | 15.07 (fast_hot) |
 | HD3, 300 uA at 1 GHz over 1 mA | <= -40 dBc | -52.95 | -50.04 (slow_hot) |
 | transimpedance change, 0 to 2 mA | <= 1 dB | 0.006 | 0.010 (slow_hot) |
@@ -119,8 +117,8 @@ The summary below is from the .ci/run of commit 4c6b84a on a fresh clone (`make 
 | largest HBT Vce at 2.625 V, 85 C | <= 1.6 V | 1.529 | 1.557 (ff process, 0 mA) |
 | .ac against S-parameters converted to the photodiode | <= 0.3 dB | 0.065 | 0.072 (fast_hot) |
 | shunt loop phase margin | >= 45 deg | 70.4 | 68.5 (slow_cold, 0 mA) |
-| cancellation loop phase margin | >= 60 deg | 78.4 | 75.9 (fast_cold, 2 mA) |
-| start-up settling after a 1 us supply ramp | <= 20 us | 1.23 | 1.71 (slow_hot, 0 mA) |
+| cancellation loop phase margin | >= 60 deg | 82.7 | 81.1 (fast_hot, 2 mA) |
+| start-up settling after a 1 us supply ramp | <= 20 us | 1.48 | 2.13 (slow_cold, 0 mA) |
 | transimpedance at 1 GHz, 16 mismatch samples | >= 46 dBohm | 49.08 (least) | tt only |
 | model against transistors, transimpedance at 1 GHz | <= 0.5 dB | 0.16 | 0.18 (fast_hot) |
 | IM3, 150 uA tones at 2.40 and 2.41 GHz (model) | <= -45 dBc (stretch) | -57.73 | -55.79 (slow_hot) |
