@@ -42,10 +42,11 @@ def main(folder, corner):
     worst = max(pairs, key=pairs.get)
     print(f"pairs: {len(pairs)}")
     print(f"worst pair {worst[0]} and {worst[1]}: balanced hd2 {pairs[worst]:.2f} dBc")
-    adjacent = {key: value for key, value in pairs.items() if key[1] == key[0] + 1 and key[0] % 2}
-    worst = max(adjacent, key=adjacent.get)
-    print(f"worst of {len(adjacent)} disjoint pairs ({worst[0]} and {worst[1]}): "
-          f"{adjacent[worst]:.2f} dBc")
+    # samples 1 and 2, 3 and 4, ..., each in one pair only, so the pairs are independent
+    disjoint = {key: value for key, value in pairs.items() if key[1] == key[0] + 1 and key[0] % 2}
+    worst = max(disjoint, key=disjoint.get)
+    print(f"worst of {len(disjoint)} disjoint pairs ({worst[0]} and {worst[1]}): "
+          f"{disjoint[worst]:.2f} dBc")
 
 
 if __name__ == "__main__":

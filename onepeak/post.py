@@ -69,7 +69,7 @@ def diff_balanced(folder):
     (tone,) = measure.harmonics(time, _vector(plot, "iphoto_p"), TONE_HZ, SETTLED_PERIODS, [1])
     _figure("zt_dbohm", float(fundamental - measure.db(tone)))
 
-    for channel in ("p", "n"):
+    for channel in CHANNELS:
         first, second = measure.db(measure.harmonics(
             time, _vector(plot, f"v(load_{channel})"), TONE_HZ, SETTLED_PERIODS, [1, 2]))
         _figure(f"hd2_{channel}_dbc", float(second - first))
