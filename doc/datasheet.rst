@@ -14,7 +14,7 @@ photodiode's cathode.
 
     vcc ───┬────────────────┬──────────────────┬──────────────────┐
            R_L 180 ohm      40 ohm             │                  │
-           ├── c2 ─ 2.5 kohm ∥ 1 pF ─┐         PMOS mirror        onepeak_bias ◄── iref (100 uA)
+           ├── c2 ─ 2.5 kohm ∥ 1 pF ─┐         PMOS mirror        onepeak_bias ◄── iref ◄── 100 uA ∥ 200 kohm from vcc
            │                follower_base ─ Q3 (follower,         pref, cas, bias_ef, iop
            │                    │              8 units)
            │          shift NMOS ◄── level ◄── onepeak_servo (fb / 1.13 against low-pass(in))
@@ -82,7 +82,8 @@ Pins
    * - iref
      - input
      - 1.066 V at tt, 27 C
-     - 0.973 V (fast_hot) to 1.162 V (slow_cold), 100 uA sunk from vcc
+     - 0.973 V (fast_hot) to 1.162 V (slow_cold), about 107 uA at tt from
+       that source
    * - vpd
      - output
      - vcc through 100 ohm: 2.5 V at tt with no photocurrent, 2.299 V at 2 mA
@@ -121,8 +122,9 @@ Operating conditions
      - 50 ohm behind 10 nF
      - the back termination R_BT is on chip
    * - reference
-     - 100 uA into iref
-     - a source of 200 kohm or more
+     - 100 uA from vcc with 200 kohm in parallel, about 107 uA into iref
+       at tt
+     - every figure is at this source
    * - process corners
      - tt, ss with wcs passives and HBTs, and ff with bcs
      - ss at 2.375 V, ff at 2.625 V, each at -40 and 85 C

@@ -1221,6 +1221,12 @@ rejection runs and 1 of the 16 balanced runs lost the operating point
 (sample 2 among them: gmin and source stepping, then the transient fallback,
 fail, with a NaN temperature in the first Newton steps). A .nodeset on both
 inputs, a smaller gmin and more Newton steps did not find it either, nor did
-sample 2 with the servo as it was before the feedforward. These are failed
-checks, listed in signoff/pending. CI runs each mismatch row at the corner
-named in the row, where every sample converged.
+sample 2 with the servo as it was before the feedforward. With exactly
+100 uA into iref, without the 200 kohm that every testbench sets beside the
+source, the nominal dummy-mode circuit with 2 mA on in_p finds no operating
+point at fast_cold either: gmin and source stepping fail, then the transient
+fallback on a timestep too small. That deck was a copy of the diff_op
+testbench's as signoff sim wrote it at commit 44d3fa3, set to fast_cold
+(extracted core, no mismatch); with the 200 kohm in place it converges, in_p
+at 0.882 V. These are failed checks, listed in signoff/pending. CI runs each
+mismatch row at the corner named in the row, where every sample converged.

@@ -7,7 +7,7 @@ It is a single-ended, inductor-less shunt-feedback TIA. Q1 (8 unit npn13G2) with
 ```
  vcc ───┬───────────────┬──────────────────┬───────────────────┐
         R_L 180 ohm     40 ohm             │                   │
-        ├── c2 ─ 2.5 kohm ∥ 1 pF ─┐        PMOS mirror         onepeak_bias ◄── iref (100 uA)
+        ├── c2 ─ 2.5 kohm ∥ 1 pF ─┐        PMOS mirror         onepeak_bias ◄── iref ◄── 100 uA ∥ 200 kohm from vcc
         │                follower_base ─ Q3 (follower, 8 units)  pref, cas, bias_ef, iop
         │                    │             │
         │          shift NMOS ◄── level ◄── onepeak_servo: fb / 1.13 against low-pass(in)
@@ -56,8 +56,8 @@ onepeak_diff builds the front end twice from the same cells, so that the receive
                         servo, limiter
                                     │                        │
                    50 ohm ─┤├── out_p                      out_n ──┤├─ 50 ohm
-       iref ─► onepeak_bias ─► cas, bias_ef (both cores), pref_p, iop_p
-                onepeak_bias_branch ─► pref_n, iop_n
+ vcc ─ 100 uA ∥ 200 kohm ─► iref ─► onepeak_bias ─► cas, bias_ef (both cores), pref_p, iop_p
+                                     onepeak_bias_branch ─► pref_n, iop_n
 ```
 
 | port | use |
@@ -66,7 +66,7 @@ onepeak_diff builds the front end twice from the same cells, so that the receive
 | in_p | photodiode anode |
 | in_n | joined to dummy (dummy mode), or a second photodiode's anode (balanced mode) |
 | out_p, out_n | back-terminated outputs, each AC-coupled to 50 ohm |
-| iref | 100 uA reference |
+| iref | reference: 100 uA from vcc with 200 kohm in parallel, about 107 uA at tt; every figure is at this source |
 | vpd | photodiode cathode, the bias filter's output |
 | dummy | the dummy's free end, left open in the balanced mode |
 
