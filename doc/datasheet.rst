@@ -124,7 +124,10 @@ Operating conditions
    * - reference
      - 100 uA from vcc with 200 kohm in parallel, about 107 uA into iref
        at tt
-     - every figure is at this source
+     - every whole-circuit figure is at this source; the core and op-amp
+       testbenches feed pref 200 uA and iop 20 uA instead, what the bias
+       cell makes from it at tt (199.8 and 20.3 uA in the bias testbench,
+       schematic, commit 0307b2d)
    * - process corners
      - tt, ss with wcs passives and HBTs, and ff with bcs
      - ss at 2.375 V, ff at 2.625 V, each at -40 and 85 C

@@ -66,7 +66,7 @@ onepeak_diff builds the front end twice from the same cells, so that the receive
 | in_p | photodiode anode |
 | in_n | joined to dummy (dummy mode), or a second photodiode's anode (balanced mode) |
 | out_p, out_n | back-terminated outputs, each AC-coupled to 50 ohm |
-| iref | reference: 100 uA from vcc with 200 kohm in parallel, about 107 uA at tt; every figure is at this source |
+| iref | reference: 100 uA from vcc with 200 kohm in parallel, about 107 uA at tt; every whole-circuit figure is at this source |
 | vpd | photodiode cathode, the bias filter's output |
 | dummy | the dummy's free end, left open in the balanced mode |
 
