@@ -386,6 +386,20 @@ just above that head its EXTBlock left a notch under 0.31 um with R_F's
 (EXTB.b). It now starts 1.2 um above R_F's head and reaches the in bus
 through a 2.3 um Metal1 tail, which adds 0.3 fF to in, nearly all of it to gnd.
 
+**e2 clamp straps beside their emitters.** Each e2 clamp unit ties its base
+to its collector through a Metal1 strap right of the emitter's 0.7 um Metal1.
+Drawn 0.20 um from it over 1.56 um, both straps broke M1.e (0.22 um beside a
+line wider than 0.3 um over a run of more than 1.0 um). The kit's KLayout
+deck, and so signoff's drc, does not report it: its M1.e checks Metal1
+against the wide part of itself with shielding on, and the wide part's
+edges lie on Metal1's own, which shield them. The same check with
+`transparent` finds the two places. The straps now start 0.25 um from the
+emitters, and the extracted clamp_mid to e2 capacitance is 1.18 fF
+(1.25 fF before). A flat KLayout space check of Metal1 to Metal5 at the
+M1.e, Mn.e, M1.f and Mn.f spacings and runs, at any width, finds no other
+place that breaks them; it was run on this layout by hand and is not part
+of CI.
+
 Crossed corners
 ---------------
 
