@@ -716,8 +716,9 @@ DRC deck and LVS, and keeps M1.e, which that deck does not report here
 (Design notes, Drawing and extraction). The reference run's layout differed
 only in the e2 clamp's two straps, then 0.05 um nearer their emitters, under
 M1.e; the move changes the extracted clamp_mid capacitance by under 0.1 fF.
-Q1 and Qrep share one common-centroid array of two rows with dummy units at its ends, Qrep at the ends of the lower row and in
-the middle of the upper one. The sink units sit below the array over their
+Q1 and Qrep share one common-centroid array of two rows with dummy units at
+its ends, Qrep at the ends of the lower row and in the middle of the upper
+one. The sink units sit below the array over their
 emitter resistors, Q2, Qrep's cascode and the helper in a row above it, and
 the followers above those, each in one column with its tail unit. R_F, C_F,
 R_BT and the pull-up sit on the input side at the left, the helper, ctl and

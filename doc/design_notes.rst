@@ -395,7 +395,8 @@ against the wide part of itself with shielding on, and the wide part's
 edges lie on Metal1's own, which shield them. The same check with
 `transparent` finds the two places. The straps now start 0.25 um from the
 emitters, and the extracted clamp_mid to e2 capacitance is 1.18 fF
-(1.25 fF before). A flat KLayout space check of Metal1 to Metal5 at the
+(1.25 fF before; `signoff extract signoff/onepeak_core.toml onepeak_core`
+on commit 0d1c4e1 and its parent). A flat KLayout space check of Metal1 to Metal5 at the
 M1.e, Mn.e, M1.f and Mn.f spacings and runs, at any width, finds no other
 place that breaks them; it was run on this layout by hand and is not part
 of CI.

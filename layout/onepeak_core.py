@@ -267,7 +267,7 @@ x = column(CLAMP_COLUMN)
 hbt(x, y_a2, False, "clamp_mid", None, g1, g2)
 hbt(x, y_a1, True, "e2", None, g2, g3)
 for y in (y_a2, y_a1):
-    box("m1", x + 0.6, y - 1.26, x + 0.925, y + 1.26)  # base-collector strap, 0.25 um off the emitter (M1.e)
+    box("m1", x + 0.35 + 0.25, y - 1.26, x + 0.925, y + 1.26)  # base-collector strap; emitter edge + M1.e margin
 cuts("m2", x - 0.7, y_a2 - 0.7, x + 0.7, y_a2 + 0.7)
 box("m2", x - 0.5, g2.y["clamp_mid"], x + 0.5, y_a1)
 g2.reach["clamp_mid"].append(x)
