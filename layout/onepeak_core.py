@@ -2,7 +2,9 @@
 """Draws onepeak_core into build/gds/onepeak_core.gds; with --png it also renders doc/onepeak_core_layout.png."""
 import math
 import os
+import shutil
 import sys
+import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -10,7 +12,13 @@ KIT = PDK + "/ihp-sg13g2/libs.tech/klayout/python"
 sys.path[:0] = [KIT, KIT + "/pycell4klayout-api/source/python"]
 
 import klayout.db as db  # noqa: E402
+
+# The kit's PCell library writes and deletes fixed file names in the temporary folder as it loads, so two
+# builds at once (signoff's planted faults) delete each other's files. Each build loads it in its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="onepeak_pycells_")
 import sg13g2_pycell_lib  # noqa: E402,F401
+shutil.rmtree(tempfile.tempdir)
+tempfile.tempdir = None
 
 GDS = os.path.join(ROOT, "build/gds/onepeak_core.gds")
 PNG = os.path.join(ROOT, "doc/onepeak_core_layout.png")
